@@ -1,21 +1,39 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 SIGNOFF ?= signoff
 CONFIG  := signoff/arlem.toml
+FRONTEND_CONFIG := signoff/arlem_frontend.toml
 PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_cold_low ff_hot_low ss_cold_passives_low ff_hot_passives_high
 
 include mk/sequencer.mk
+include mk/layout.mk
+include mk/dc_sweep.mk
+include mk/sine.mk
 
-.PHONY: sim-typ corners injection blocks test check gmid loop
+.PHONY: sim-typ corners injection blocks test check gmid loop crossings block-mismatch
 
-sim-typ: rtl
-	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --samples 0
+# about 10 CPU-minutes, most of it the 272 periods of the transistor run
+sim-typ: rtl layout
+	@echo "sim-typ: whole modulator at tt, +0.4 V dc, 272 periods; this takes about 10 minutes"
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --samples 0 --out build/sim-typ | tee build/sim-typ.log
+	@$(PYTHON) -m arlem.summary build/sim-typ.log build/sim-typ/spec/modulator/tt/post.log tt
 
-corners: rtl
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --samples 0 || exit 1; done
+corners: rtl layout
+	@mkdir -p build/corners
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --samples 0 --out build/corners/$$corner \
+			| tee build/corners/$$corner.log || exit 1; \
+		$(PYTHON) -m arlem.summary build/corners/$$corner.log \
+			build/corners/$$corner/spec/modulator/$$corner/post.log $$corner || exit 1; \
+	done
 
-injection:
-	$(SIGNOFF) sim $(CONFIG) injection --corner tt
-	$(PYTHON) -m arlem.injection --table build/signoff/arlem.sim.injection/spec/injection/tt/run.log
+injection: layout
+	$(SIGNOFF) sim $(CONFIG) injection --corner tt --out build/injection
+	$(PYTHON) -m arlem.injection --table build/injection/spec/injection/tt/run.log
 
 # benches with no row of their own, which signoff run leaves out
 blocks: rtl
@@ -24,13 +42,30 @@ blocks: rtl
 		$(SIGNOFF) sim $(CONFIG) sequencer_smoke --corner $$corner --out build/signoff/blocks || exit 1; \
 	done
 
+# outside CI: every block bench at the crossings of the specification's ranges, then mismatch of
+# the ota loop and the injection sweep at tt
+crossings: rtl layout
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim mk/crossings.toml ota_loop gmc_loop startup comparator injection modulator \
+			--corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
+
+block-mismatch: layout
+	$(SIGNOFF) sim mk/crossings.toml ota_loop injection --corner tt --samples 5 --out build/block-mismatch
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test rtl blocks
-	$(SIGNOFF) run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# The two configurations run side by side. Each log is printed whole once both have ended, and
+# the target fails if either verdict is a failure.
+check: test rtl blocks layout
+	@mkdir -p build
+	$(SIGNOFF) run $(CONFIG) > build/signoff-arlem.log 2>&1 & modulator=$$!; \
+	$(SIGNOFF) run $(FRONTEND_CONFIG) > build/signoff-arlem_frontend.log 2>&1; frontend=$$?; \
+	wait $$modulator; modulator=$$?; \
+	cat build/signoff-arlem.log; cat build/signoff-arlem_frontend.log; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	test $$modulator -eq 0 && test $$frontend -eq 0
 
 gmid:
 	$(PYTHON) -m arlem.gmid

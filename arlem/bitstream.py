@@ -38,3 +38,13 @@ def corrected_mean(mean, x1_change, count, cu, vref, c1):
 
 def error_pct(mean, ideal):
     return 100 * abs(mean - ideal)
+
+
+def gain_error_pct(corrected, ideal, smallest=0.05):
+    """Signed gain error of the loop, negative when the dac delivers more charge than 8 Cu Vref.
+
+    Near zero input the ratio says nothing, so an ideal mean below smallest is refused.
+    """
+    if abs(ideal) < smallest:
+        raise MeasurementError(f"ideal mean {ideal:.4g} is too close to zero for a gain error")
+    return 100 * (corrected / ideal - 1)

@@ -3,9 +3,12 @@
 Reads the records that benches/modulator.sp echoes:
     modulator_bit n=N v=VOLTS                      one per period of the window
     modulator_window vin= vref= vdd= r1= cu= c1= x1_start= x1_end= idd= iref= unknown=
+gain_error_pct is 100 (mean_corrected / mean_ideal - 1), negative when the loop balances
+as if the dac delivered more than 8 Cu Vref a period.
 """
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -13,6 +16,7 @@ from arlem import bitstream
 from arlem.report import MeasurementError, figure, log_path, parse_number, print_figures, records
 
 WINDOW = 256
+GAIN_SMALLEST = 0.05
 FIELDS = ("vin", "vref", "vdd", "r1", "cu", "c1", "x1_start", "x1_end", "idd", "iref", "unknown")
 
 
@@ -52,9 +56,45 @@ def figures(lines):
         figure("mean_error_pct", bitstream.error_pct(mean, ideal)),
         figure("mean_corrected", corrected),
         figure("mean_corrected_error_pct", bitstream.error_pct(corrected, ideal)),
-        figure("full_scale_v", window["vin"] / ideal),
+    ]
+    # near zero input the gain error is undefined, so it is left out rather than printed huge
+    if abs(ideal) >= GAIN_SMALLEST:
+        out.append(figure("gain_error_pct", bitstream.gain_error_pct(corrected, ideal, GAIN_SMALLEST)))
+    out += [
+        figure("full_scale_v", 8 * window["cu"] * window["vref"] * window["r1"] / bitstream.PERIOD),
         figure("supply_uw", 1e6 * window["vdd"] * abs(window["idd"])),
         figure("reference_ua", 1e6 * abs(window["iref"])),
+    ]
+    return out
+
+
+def values(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in figures(lines))}
+
+
+def sweep(paths):
+    """Table of several runs at different dc inputs, and the line through their corrected means."""
+    rows = []
+    for path in paths:
+        lines = Path(path).read_text().splitlines()
+        voltages, window = read(lines)
+        rows.append((window["vin"], values(lines), path))
+    if len(rows) < 2:
+        raise MeasurementError("a sweep needs at least two runs")
+    rows.sort(key=lambda row: row[0])
+    out = [f"{'vin_v':>7} {'mean':>9} {'ideal':>9} {'error_pct':>9} {'corr_pct':>9} {'gain_pct':>9}  run"]
+    for vin, result, path in rows:
+        gain = result.get("gain_error_pct")
+        gain_text = f"{gain:9.3f}" if gain is not None else f"{'-':>9}"
+        out.append(f"{vin:7.3f} {result['mean']:9.5f} {result['mean_ideal']:9.5f} "
+                   f"{result['mean_error_pct']:9.3f} {result['mean_corrected_error_pct']:9.3f} {gain_text}  {path}")
+    ideal = np.array([result["mean_ideal"] for _, result, _ in rows])
+    corrected = np.array([result["mean_corrected"] for _, result, _ in rows])
+    slope, offset = np.polyfit(ideal, corrected, 1)
+    out += [
+        figure("sweep_gain_error_pct", 100 * (slope - 1)),
+        figure("sweep_offset_pct", 100 * offset),
+        figure("sweep_worst_error_pct", max(result["mean_error_pct"] for _, result, _ in rows)),
     ]
     return out
 
@@ -62,7 +102,15 @@ def figures(lines):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("log", nargs="?", help="deck output (default $SIGNOFF_DIR/run.log)")
+    parser.add_argument("--sweep", nargs="+", metavar="LOG", help="table of runs at several dc inputs")
     args = parser.parse_args(argv)
+    if args.sweep:
+        try:
+            print("\n".join(sweep(args.sweep)))
+        except (OSError, MeasurementError) as error:
+            print(f"modulator: {error}", file=sys.stderr)
+            return 1
+        return 0
     return print_figures("modulator", figures, log_path(args.log))
 
 

@@ -1,19 +1,21 @@
 gmc_loop: gm-C second integrator, common-mode loop gain and differential figures
 
-.param vcm_level=0.7 rsource=10k ib_typ=1u rrep_typ=249.7k
+.param vcm_level=0.7 rsource=10k
 
 vdd vdd 0 {vdd}
 vsupm vddm 0 {vdd}
 vref vcmsrc 0 {vcm_level}
 
-* bias sinks like the constant-gm reference, scaled by a replica resistor and absolute temperature
-vrep rep 0 0.1
-xrep rep 0 0 sky130_fd_pr__res_high_po w=0.35 l=250
-.param ibias={-ib_typ*rrep_typ/0.1}
-bibm ibm 0 i={ibias}*i(vrep)*(temper+273.15)/300.15
-bibg ibg 0 i={ibias}*i(vrep)*(temper+273.15)/300.15
-bibv ibv 0 i={ibias}*i(vrep)*(temper+273.15)/300.15
-bibi ibi 0 i={ibias}*i(vrep)*(temper+273.15)/300.15
+* the IP's own bias, one cell for each instance on the main supply so that supply_ua is the
+* gm-C alone, its ota output loaded by the ota's bias diode
+XBIASM iotam ibm vdd 0 arlem_bias
+XBIASG iotag ibg vdd 0 arlem_bias
+XBIASV iotav ibv vdd 0 arlem_bias
+XBIASI iotai ibi vdd 0 arlem_bias
+XLOADM iotam iotam vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLOADG iotag iotag vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLOADV iotav iotav vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLOADI iotai iotai vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * main instance with the comparator as its load, held in reset
 rvcmm vcmsrc vcmm {rsource}

@@ -21,10 +21,9 @@ VIP ip0 0 PWL(0 0.7 10n 0.7 15n {0.7 + vin/2})
 VIN in0 0 PWL(0 0.7 10n 0.7 15n {0.7 - vin/2})
 RIP ip0 ip 100
 RIN in0 in 100
-IBOTA ibo 0 2u
-IBGMC ibg 0 1u
+XBIAS ibo ibg vdd 0 arlem_bias
 
-XFE ip in x1p x1n refp refn cm ibo c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 arlem_frontend
+XFE ip in vgp vgn x1p x1n x1p x1n refp refn cm ibo c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 arlem_frontend
 XGMC x1p x1n x2p x2n cm ibg vdd 0 arlem_gmc
 XCMP x2p x2n 0 q qb vdd 0 arlem_comparator
 
@@ -57,7 +56,7 @@ VN3 n3s 0 PWL(0 0 {td3} 0 {td3+2n} {vlo} {td3+2*th} {vlo} {td3+2*th+2n} 0)
 .ic v(x1p)=0.7 v(x1n)=0.7
 .control
 set num_threads=1
-save x1p x1n xfe.vgp xfe.vgn xfe.xdac.a0 xfe.xdac.b0 xfe.xdac.a3 xfe.xdac.b3
+save x1p x1n vgp vgn xfe.xdac.a0 xfe.xdac.b0 xfe.xdac.a3 xfe.xdac.b3
 set th = 48.828125e-9
 
 * four slots then one, both bits, -0.6 V to +0.6 V, and the null point again at the end with
@@ -71,7 +70,7 @@ foreach single 0 1
       reset
       tran 0.1n 600n 0 0.25n
       let x1 = v(x1p)-v(x1n)
-      let vg = v(xfe.vgp)-v(xfe.vgn)
+      let vg = v(vgp)-v(vgn)
       let cu0 = v(xfe.xdac.a0)-v(xfe.xdac.b0)-(1-2*$bit)*vg
       let cu3 = v(xfe.xdac.a3)-v(xfe.xdac.b3)-(1-2*$bit)*vg
       meas tran x1start find x1 at=60n

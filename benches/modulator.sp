@@ -1,4 +1,4 @@
-modulator on transistors at +0.4 V differential dc
+modulator on transistors at a differential dc input, +0.4 V unless vin_dc is given
 * The mean of 256 bits, sampled mid-period after 16 periods of settling, is judged by
 * arlem.modulator against Vin Ts / (8 Cu Vref R1) from replicas of R1, Cu and C1 in this deck.
 
@@ -6,6 +6,7 @@ modulator on transistors at +0.4 V differential dc
 .include cells/arlem.spice
 .include benches/sequencer_cosim.inc
 .param ts=390.625n tslot={ts/4} edge=2n trst=1u
+.param vin_dc=0.4
 
 VDD vdd 0 {vdd}
 
@@ -16,9 +17,9 @@ VREFN refn0 0 0.3
 RREFN refn0 refn 50
 VCM cm0 0 0.7
 RCM cm0 cm 1k
-VIP ip0 0 0.9
+VIP ip0 0 {0.7 + vin_dc/2}
 RIP ip0 ip 100
-VIN in0 0 0.5
+VIN in0 0 {0.7 - vin_dc/2}
 RIN in0 in 100
 
 * clocks: CLK_FS rises with the CLK_SLOT edge that starts slot 0

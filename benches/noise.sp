@@ -1,9 +1,11 @@
 in-band input noise of the first integrator with the dac held
+.include cells/arlem_frontend.spice
+
 * An estimate: .noise with every dac switch open, then the dac's kT/C term added. The ota's share
 * (all that is not R1) is scaled by 1 + Vfs/Vref, because an ota error reaches the input once
 * through R1 and again through the floating unit capacitors when the dac runs.
-* The network is the frontend's, rebuilt as in the ota_loop deck, with noiseless 10 GOhm
-* resistors across C1 that give the operating point a dc path (pole at 2.6 Hz, below the band).
+* Noiseless 10 GOhm resistors across C1 give the operating point a dc path (pole at 2.6 Hz,
+* below the band). The bias is the IP's own cell, so its noise is counted.
 
 VDD vdd 0 {vdd}
 VREFP refp0 0 1.1
@@ -16,21 +18,11 @@ VIP ip0 0 dc 0.7 ac 1
 RIP ip0 ip 100 noisy=0
 VIN in0 0 0.7
 RIN in0 in 100 noisy=0
-IBOTA ibo 0 2u
-IBGMC ibg 0 1u
 
-XR1P ip vgp 0 sky130_fd_pr__res_high_po w=0.69 l=530
-XR1N in vgn 0 sky130_fd_pr__res_high_po w=0.69 l=530
-XC1P vgp x1n sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-XC1N vgn x1p sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+XBIAS ibo ibg vdd 0 arlem_bias
+XFE ip in vgp vgn x1p x1n x1p x1n refp refn cm ibo 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 arlem_frontend
 RDCP vgp x1n 10g noisy=0
 RDCN vgn x1p 10g noisy=0
-CWVGP vgp 0 20f
-CWVGN vgn 0 20f
-CWX1P x1p 0 30f
-CWX1N x1n 0 30f
-XOTA vgp vgn x1p x1n cm ibo vdd 0 arlem_ota
-XDAC vgp vgn refp refn 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 arlem_dac
 XGMC x1p x1n x2p x2n cm ibg vdd 0 arlem_gmc
 XCMP x2p x2n 0 q qb vdd 0 arlem_comparator
 

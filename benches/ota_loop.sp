@@ -1,6 +1,6 @@
 ota loop gain in the first integrator
-* The frontend's own network (R1, C1, held dac, wire loads) is rebuilt around arlem_ota with the
-* loop opened at the ota outputs, because the frontend gives no access between the ota and C1.
+.include cells/arlem_frontend.spice
+
 * Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2), so the ota's output
 * impedance against the C1 path does not bias the result.
 
@@ -11,27 +11,26 @@ VREFN refn0 0 0.3
 RREFN refn0 refn 50
 VCM cm0 0 dc 0.7 ac 0
 RCM cm0 cm 1k
+VCMG cmg0 0 0.7
+RCMG cmg0 cmg 1k
 VIP ip0 0 0.7
 RIP ip0 ip 100
 VIN in0 0 0.7
 RIN in0 in 100
-IBOTA ibo 0 2u
-IBGMC ibg 0 1u
 
-* integrator network as in arlem_frontend
-XR1P ip vgp 0 sky130_fd_pr__res_high_po w=0.69 l=530
-XR1N in vgn 0 sky130_fd_pr__res_high_po w=0.69 l=530
-XC1P vgp x1n sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-XC1N vgn x1p sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-CWVGP vgp 0 20f
-CWVGN vgn 0 20f
-CWX1P x1p 0 30f
-CWX1N x1n 0 30f
-XOTA vgp vgn oap oan cm ibo vdd 0 arlem_ota
-XDAC vgp vgn refp refn 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 arlem_dac
+* the IP's own bias, both outputs in use as in the modulator
+XBIAS ibo ibg vdd 0 arlem_bias
 
-* next stage
-XGMC x1p x1n x2p x2n cm ibg vdd 0 arlem_gmc
+* frontend with the dac held, loop opened between the ota outputs and the C1 plates
+XFE ip in vgp vgn oap oan x1p x1n refp refn cm ibo 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 arlem_frontend
+
+* dc feedback for the operating point only. Without it the loop is open at dc, so an offset
+* under mismatch drove the ota into its rail; 1 MH is 6 GOhm at 1 kHz, far above R1.
+LDCP vgp x1n 1meg
+LDCN vgn x1p 1meg
+
+* next stage, with its own common-mode reference so that the cm injection reaches the ota alone
+XGMC x1p x1n x2p x2n cmg ibg vdd 0 arlem_gmc
 XCMP x2p x2n 0 q qb vdd 0 arlem_comparator
 
 * loop break
@@ -44,7 +43,7 @@ ITN 0 x1n dc 0 ac 0
 .ic v(x1p)=0.7 v(x1n)=0.7
 .control
 set num_threads=1
-save oap oan x1p x1n cm xota.cms vtp#branch vtn#branch
+save oap oan x1p x1n cm xfe.xota.cms vtp#branch vtn#branch
 
 * differential, voltage then current
 ac dec 40 1k 1g
@@ -74,7 +73,7 @@ alter itp acmag=0
 alter itn acmag=0
 alter vcm acmag=1
 ac dec 40 1k 1g
-let g = v(xota.cms)/v(cm)
+let g = v(xfe.xota.cms)/v(cm)
 let tc = g/(1 - g)
 let tcmag = abs(tc)
 let tcph = 180/pi*cph(tc)

@@ -3,7 +3,7 @@
 + CHARGE0 CHARGE1 CHARGE2 CHARGE3 DUMPP0 DUMPP1 DUMPP2 DUMPP3 DUMPN0 DUMPN1 DUMPN2 DUMPN3 BIT VDD VSS
 
 XBIAS IBOTA IBGMC VDD VSS arlem_bias
-XFE INP INN X1P X1N VREFP VREFN VCM IBOTA CHARGE0 CHARGE1 CHARGE2 CHARGE3
+XFE INP INN VGP VGN X1P X1N X1P X1N VREFP VREFN VCM IBOTA CHARGE0 CHARGE1 CHARGE2 CHARGE3
 + DUMPP0 DUMPP1 DUMPP2 DUMPP3 DUMPN0 DUMPN1 DUMPN2 DUMPN3 VDD VSS arlem_frontend
 XGMC X1P X1N X2P X2N VCM IBGMC VDD VSS arlem_gmc
 XCMP X2P X2N STROBE BIT BITB VDD VSS arlem_comparator

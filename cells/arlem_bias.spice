@@ -51,11 +51,12 @@ XMNG gmcsource ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 * sourced detector reads that state as biased.
 * vsg 0.6 to 0.78 V once biased (under 3 nA at ff, 1.98 V), 24 nA/um at 1.15 V when sense is near 0.47 V at ss
 XMPU kick sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1/19 of a mirror unit, about 1 uA of pull-down once biased; L 16 because L 20 gives nan at zero bias at ss, -40 C
-XMND kick sense probe VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak pull-down, L 16 because L 20 gives nan at zero bias at ss, -40 C. Its source is on VSS:
+* on the probe node, which the injector lifts to 1 V, body effect held it off for 13 us after a 1 us ramp.
+XMND kick sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 12 uA/um at 0.9 V, pulls pgate down while kick is high
 XMSU pgate kick probe VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* carries every start-up current; same size as XR so that one replica reads both
+* carries the injector's current; same size as XR so that one replica reads both
 XRSU probe VSS VSS sky130_fd_pr__res_high_po w=0.35 l=118
 
 .ends arlem_bias

@@ -47,3 +47,14 @@ def test_corrected_mean_puts_back_the_integrator_change():
 def test_error_is_in_percent_of_full_scale():
     assert bitstream.error_pct(0.41, 0.40) == pytest.approx(1.0)
     assert bitstream.error_pct(0.40, 0.41) == pytest.approx(1.0)
+
+
+def test_gain_error_is_signed():
+    assert bitstream.gain_error_pct(0.392, 0.400) == pytest.approx(-2.0)
+    assert bitstream.gain_error_pct(0.404, 0.400) == pytest.approx(1.0)
+    assert bitstream.gain_error_pct(-0.392, -0.400) == pytest.approx(-2.0)
+
+
+def test_gain_error_refuses_a_near_zero_input():
+    with pytest.raises(MeasurementError):
+        bitstream.gain_error_pct(0.001, 0.002)

@@ -1,13 +1,16 @@
 import pytest
 
-from arlem.modulator import figures
+from arlem.modulator import figures, sweep
 from arlem.report import MeasurementError
 
+# x1 change of one period's full dac charge, 8 Cu Vref / C1
+STEP = 8 * 0.25e-12 * 0.8 / 6e-12
 
-def log(bits, unknown=0, vin=0.4, idd=-50e-6, drop_field=None, vdd=1.8):
+
+def log(bits, unknown=0, vin=0.4, idd=-50e-6, drop_field=None, vdd=1.8, x1_end=0.0):
     lines = [f"modulator_bit n={k} v={vdd if b > 0 else 0.0}" for k, b in enumerate(bits)]
     window = dict(vin=vin, vref=0.8, vdd=vdd, r1=250e3, cu=0.25e-12, c1=6e-12,
-                  x1_start=0.0, x1_end=0.0, idd=idd, iref=-1e-6, unknown=unknown)
+                  x1_start=0.0, x1_end=x1_end, idd=idd, iref=-1e-6, unknown=unknown)
     if drop_field:
         del window[drop_field]
     lines.append("modulator_window " + " ".join(f"{k}={v}" for k, v in window.items()))
@@ -72,3 +75,55 @@ def test_garbled_number_fails():
     lines[-1] = lines[-1].replace("vref=0.8", "vref=0.8V")
     with pytest.raises(MeasurementError):
         figures(lines)
+
+
+def test_gain_error_from_the_corrected_mean():
+    # 173 ones give a mean of 90/256; x1 falling by 4 steps takes 4/256 more off, so the
+    # corrected mean is 86/256 against an ideal of 100/256: -14 %
+    result = values(log(pattern(173), x1_end=-4 * STEP))
+    assert result["mean_corrected"] == pytest.approx(86 / 256, rel=1e-5)
+    assert result["gain_error_pct"] == pytest.approx(-14.0, rel=1e-5)
+
+
+def test_gain_error_keeps_its_sign_for_negative_input():
+    # mirror image of the case above
+    result = values(log(pattern(256 - 173), vin=-0.4, x1_end=4 * STEP))
+    assert result["gain_error_pct"] == pytest.approx(-14.0, rel=1e-5)
+
+
+def test_gain_error_above_the_ideal_is_positive():
+    result = values(log(pattern(178), x1_end=2 * STEP))
+    assert result["gain_error_pct"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_no_gain_error_at_zero_input():
+    result = values(log(pattern(128), vin=0.0))
+    assert "gain_error_pct" not in result
+    assert result["mean_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def write(tmp_path, name, lines):
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_sweep_fits_gain_and_offset(tmp_path):
+    # corrected means 0.98 of the ideal plus 1/256 at inputs of -0.4, 0 and +0.4 V
+    paths = [
+        write(tmp_path, "high.log", log(pattern(178), x1_end=(0.98 * 100 - 100 + 1) * STEP)),
+        write(tmp_path, "zero.log", log(pattern(128), vin=0.0, x1_end=1 * STEP)),
+        write(tmp_path, "low.log", log(pattern(78), vin=-0.4, x1_end=(-0.98 * 100 + 100 + 1) * STEP)),
+    ]
+    out = sweep(list(reversed(paths)))
+    fitted = {name: float(value) for name, value in (line.split(" = ") for line in out if " = " in line)}
+    assert fitted["sweep_gain_error_pct"] == pytest.approx(-2.0, abs=1e-3)
+    assert fitted["sweep_offset_pct"] == pytest.approx(100 / 256, abs=1e-3)
+    rows = [line.split() for line in out[1:4]]
+    assert [float(row[0]) for row in rows] == [-0.4, 0.0, 0.4]
+    assert rows[1][5] == "-"
+
+
+def test_sweep_of_one_run_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        sweep([write(tmp_path, "one.log", log(pattern(178)))])

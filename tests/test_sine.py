@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from arlem import sine
+from arlem.report import MeasurementError
+
+PERIODS = 8192
+CYCLES = 9
+
+
+def log(bits, vdd=1.8, unknown=0, drop_field=None, cpu=True, count=None, **changes):
+    window = dict(periods=len(bits), settle=256, cycles=CYCLES, fullscale=1.02, fullscale_end=1.02,
+                  vdd=vdd, vin_max=0.51, vin_min=-0.51, x1_max=0.5, x1_min=-0.52, x2_max=0.3,
+                  x2_min=-0.31, vg_max=0.05, vg_min=-0.048, unknown=unknown)
+    window.update(changes)
+    if drop_field:
+        del window[drop_field]
+    lines = ["sine_window " + " ".join(f"{key}={value}" for key, value in window.items()),
+             f"sine_count n={len(bits) if count is None else count}"]
+    lines += [f"sine_bit n={k} v={vdd if b > 0 else 0.0}" for k, b in enumerate(bits)]
+    if cpu:
+        lines.append("Transient analysis time = 7100.5")
+    return lines
+
+
+def values(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in sine.figures(lines))}
+
+
+@pytest.fixture(scope="module")
+def model():
+    bits, _ = sine.model_bits(0.5, 256, PERIODS, CYCLES)
+    return bits
+
+
+def test_white_noise_known_answer():
+    # 24 fixed seeds, so the 1.2 dB spread of one 25-bin estimate averages out
+    readings = [sine.band_sndr(sine.white_reference(PERIODS, CYCLES, 70.0, seed), CYCLES)["sndr_db"]
+                for seed in range(24)]
+    assert np.mean(readings) == pytest.approx(70.0, abs=0.5)
+
+
+def test_noise_under_the_lobe_is_put_back():
+    # counting only the 25 free bins of 32 would read 10 log10(32/25) = 1.1 dB high
+    readings = [sine.band_sndr(sine.white_reference(PERIODS, CYCLES, 70.0, seed), CYCLES)
+                for seed in range(24)]
+    assert readings[0]["counted"] == 25 and readings[0]["bins"] == 32
+    assert np.mean([r["sndr_db"] for r in readings]) < 70.5
+
+
+def test_tone_too_near_dc_or_band_edge_fails():
+    samples = sine.white_reference(PERIODS, 5, 70.0)
+    with pytest.raises(MeasurementError):
+        sine.band_sndr(samples, 5)
+    samples = sine.white_reference(PERIODS, 31, 70.0)
+    with pytest.raises(MeasurementError):
+        sine.band_sndr(samples, 31)
+
+
+def test_harmonic_in_band_counts():
+    n = np.arange(PERIODS)
+    samples = 0.5 * np.sin(2 * np.pi * CYCLES * n / PERIODS)
+    samples += 0.5e-3 * np.sin(2 * np.pi * 3 * CYCLES * n / PERIODS)
+    samples += 1e-8 * np.random.default_rng(3).standard_normal(PERIODS)
+    result = sine.band_sndr(samples, CYCLES)
+    assert result["sndr_db"] == pytest.approx(60.0, abs=0.1)
+    assert result["amplitude"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_short_window_of_the_ideal_loop_agrees_with_a_long_one(model):
+    long_bits, _ = sine.model_bits(0.5, 256, 16 * PERIODS, 16 * CYCLES)
+    short = sine.band_sndr(model, CYCLES)["sndr_db"]
+    long = sine.band_sndr(long_bits, 16 * CYCLES)["sndr_db"]
+    assert short == pytest.approx(long, abs=2.5)
+    assert long > 80
+
+
+def test_thermal_noise_adds_as_power():
+    # 28.9 uV against a 0.51 V peak alone gives 81.9 dB; equal noise twice gives 3 dB less
+    alone = sine.with_input_noise(0.0, 28.9e-6, 0.51)
+    assert alone == pytest.approx(81.92, abs=0.01)
+    both = sine.with_input_noise(10 ** (-alone / 10), 28.9e-6, 0.51)
+    assert alone - both == pytest.approx(3.01, abs=0.01)
+
+
+def test_figures_of_a_model_bitstream(model):
+    result = values(log(model))
+    assert result["sndr_db"] == pytest.approx(result["model_sndr_db"], abs=1e-9)
+    assert result["amplitude_dbfs"] == pytest.approx(-6.02, abs=0.05)
+    assert result["sndr_thermal_db"] < result["sndr_db"]
+    assert result["reference_white_db"] == pytest.approx(80.0, abs=2.0)
+    assert result["x1_peak_v"] == pytest.approx(0.52)
+    assert result["cpu_s"] == pytest.approx(7100.5)
+
+
+def test_unknown_value_voids_the_run(model):
+    with pytest.raises(MeasurementError):
+        sine.figures(log(model, unknown=1))
+
+
+@pytest.mark.parametrize("field", ["x1_max", "cycles", "vin_min", "fullscale"])
+def test_missing_field_fails(model, field):
+    with pytest.raises(MeasurementError):
+        sine.figures(log(model, drop_field=field))
+
+
+def test_garbled_or_missing_bits_fail(model):
+    lines = log(model)
+    del lines[100]
+    with pytest.raises(MeasurementError):
+        sine.figures(lines)
+    lines = log(model)
+    lines[100] = "sine_bit n=98 v=abc"
+    with pytest.raises(MeasurementError):
+        sine.figures(lines)
+    with pytest.raises(MeasurementError):
+        sine.figures(log(model, count=PERIODS - 1))
+
+
+def test_bit_between_rails_fails(model):
+    lines = log(model)
+    lines[50] = "sine_bit n=48 v=0.9"
+    with pytest.raises(MeasurementError):
+        sine.figures(lines)
+
+
+def test_missing_cpu_time_fails(model):
+    with pytest.raises(MeasurementError):
+        sine.figures(log(model, cpu=False))
+
+
+def test_tone_at_another_bin_fails(model):
+    with pytest.raises(MeasurementError):
+        sine.figures(log(model, cycles=CYCLES + 4))
+
+
+def test_drifting_full_scale_fails(model):
+    with pytest.raises(MeasurementError):
+        sine.figures(log(model, fullscale_end=1.03))
