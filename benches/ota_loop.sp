@@ -60,7 +60,9 @@ let tmag = abs(t)
 let tph = 180/pi*cph(t)
 meas ac unity_gain_hz when tmag=1 fall=1
 meas ac phase_at_unity find tph when tmag=1 fall=1
-let phase_margin_deg = 180 + phase_at_unity
+* cph unwraps freely, so the phase is brought into (-360, 0] before the margin is taken
+let phase_wrapped = phase_at_unity - 360*ceil(phase_at_unity/360)
+let phase_margin_deg = 180 + phase_wrapped
 let unity_gain_mhz = unity_gain_hz/1e6
 print unity_gain_mhz phase_margin_deg
 meas ac dc_loop_db find vdb(t) at=1k
@@ -80,7 +82,10 @@ let tcph = 180/pi*cph(tc)
 meas ac cm_unity_hz when tcmag=1 fall=1
 meas ac cm_phase_at_unity find tcph when tcmag=1 fall=1
 meas ac cm_dc_loop_db find vdb(tc) at=1k
-let cm_phase_margin_deg = 180 + cm_phase_at_unity
+* T = G / (1 - G) turns by 180 deg where G passes 1 below the crossing, as it does when the
+* closed cm loop peaks, so this phase needs the same wrap
+let cm_phase_wrapped = cm_phase_at_unity - 360*ceil(cm_phase_at_unity/360)
+let cm_phase_margin_deg = 180 + cm_phase_wrapped
 print cm_phase_margin_deg
 .endc
 .end

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and who were given only the
 requirements and the plan. A second review of the plan, also done by reading and arithmetic, added
-the cases S1 to S3. Each case below was worked through by hand; the column "covered by" names the
+the cases S1 to S3. The first circuit was then read cell by cell with its clean-clone CI run and extra
+runs outside CI, and the plan for the corners, the drawn core, the model and the flow was reviewed
+again by reading. That added the cases T1 to T10; T6 and T7 concern the model and are listed with it. Each case below was worked through by hand; the column "covered by" names the
 bench, row or run that now shows it, and "status" says where the design stands on it.
 
 .. list-table::
@@ -92,9 +94,9 @@ bench, row or run that now shows it, and "status" says where the design stands o
      - The only configuration is of kind models, so a drawn core would never be held to its
        extracted rows.
      - serious
-     - A configuration of kind analog for arlem_frontend, running injection and ota_loop on the
-       extracted netlist at every corner, comes with the layout.
-     - Not built yet: listed in signoff/pending.
+     - signoff/arlem_frontend.toml, of kind analog, runs injection and ota_loop on the extracted
+       arlem_frontend at every corner, with DRC and LVS.
+     - signoff run of both configurations in CI. Met.
    * - S2
      - With the DAC held, .noise counts the OTA's noise once, but the running DAC adds it again
        through the floating Cu, 1 + Vfs/Vref times in all.
@@ -110,3 +112,66 @@ bench, row or run that now shows it, and "status" says where the design stands o
        to 250 kOhm, so the gate junctions left on the plates cost about 1 %.
      - modulator rows at every corner. The corrected mean, which shows the gain error, is 0.79 to
        0.83 % FS off.
+   * - T1
+     - ota_loop, injection and noise biased the OTA from an ideal 2 uA, gmc_loop from a
+       behavioural source. The real bias gives 1.53 uA at ss_cold and 2.46 uA at ff_hot, so the
+       corners of those benches were not the modulator's.
+     - serious
+     - Every block bench takes its bias from an arlem_bias instance with both outputs loaded as in
+       the modulator. The ss_cold loop now crosses at 7.4 MHz (extracted), not 15.9 MHz.
+     - Every row at every corner, rerun. Met, figures in the README.
+   * - T2
+     - Both start-up ramps are slower than the bias, so delay_us read 0 and the open start-up was
+       caught at ss_cold only.
+     - serious
+     - A 1 us ramp is printed as fast_delay_us and held by the project's row bias_startup_fast at
+       10 us. It showed a 14.2 us release at tt, mended in the detector (design failure note on the
+       slow release after a fast ramp).
+     - startup at every corner: 0.46, 0.78 and 0.62 us. The open start-up fails bias_startup and
+       bias_startup_fast (two fault entries). Met.
+   * - T3
+     - The DAC delivered about 2 % more charge than 8 Cu Vref in the loop, which took the plain mean
+       past 2 % FS at large inputs.
+     - serious
+     - Terms measured one by one (DAC gain error). An inverted unit beside each unit takes the plate
+       and virtual-ground charge back, sized on the extracted core. gain_error_pct is printed by the
+       modulator bench.
+     - modulator at every corner on the extracted core: +0.28, -0.41 and +0.41 %. make dc-sweep.
+       Met.
+   * - T4
+     - Several rows passed with little room: input noise 28.9 of 30 uV, OTA phase margin 63.4 deg
+       at one crossing, mean 1.32 % FS at ss_cold.
+     - moderate
+     - Margin column in the README, noise printed at every corner. The mean error fell with the gain
+       error. The noise is dominated by the OTA's flicker noise (second stage, loads and pair);
+       larger second-stage devices gained 1.6 uV and cost phase margin at ff, so the OTA is
+       unchanged.
+     - README margins. Open as an aim: input noise keeps 4 % of margin, the OTA phase margin 21 %.
+   * - T5
+     - The noise and ota_loop decks instantiated arlem_ota and arlem_dac, which a drawn
+       arlem_frontend no longer supplies.
+     - serious
+     - Both decks are built on arlem_frontend, whose OTA outputs, C1 plates and virtual grounds are
+       pins joined by the level above.
+     - noise and ota_loop on the extracted core. Met.
+   * - T8
+     - The OTA loop crossings ran on an ideal bias and the schematic.
+     - moderate
+     - Rerun with the real bias on the extracted core (doc/crossings.md).
+     - make crossings. See doc/crossings.md.
+   * - T9
+     - The modulator's SNDR had never been measured on transistors, and a short plain FFT reads
+       52 dB on the transistors and on the designed loop alike.
+     - moderate
+     - make sine-typ: the whole modulator on transistors with a -6 dBFS sine, 8192 periods after
+       settling, windowed FFT with the whole band's noise, beside the designed loop's model on the
+       same input, and the thermal noise estimate added.
+     - make sine-typ, recorded in the README.
+   * - T10
+     - Long transistor runs stopped with 'Timestep too small' at a slot edge.
+     - serious
+     - The cause is ngspice's breakpoint tolerance at corners that CLK_SLOT and CLK_FS share, not the
+       time base of d_cosim. CLK_FS is a behavioural source of the same trapezoid in long decks
+       (design failure note on coinciding clock breakpoints).
+     - make sine-typ runs past the old instant. Met.
+

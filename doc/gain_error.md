@@ -58,7 +58,7 @@ With the injection bench biased by arlem_bias, the residue at ss_cold was alread
 
 ## Results
 
-Schematic, with junction areas and estimated wire loads, including the bottom-plate estimate. Each row was made by `signoff sim signoff/arlem.toml modulator --corner CORNER --samples 0 --out build/work/gain/final2_CORNER` (run D).
+Schematic with the 1.45 um inverted unit, junction areas and estimated wire loads, including the bottom-plate estimate. Each row was made by `signoff sim signoff/arlem.toml modulator --corner CORNER --samples 0 --out build/work/gain/final2_CORNER` (run D).
 
 | corner | gain_error_pct | mean_error_pct | mean_corrected_error_pct |
 |---|---|---|---|
@@ -80,9 +80,19 @@ Schematic, with junction areas and estimated wire loads, including the bottom-pl
 
 The fitted gain error is +0.087 % and the offset 0.0002 % FS. What is left of the plain mean error is the window term, the first integrator's change over 256 periods, at most 0.53 % FS. The schematic is symmetric, so both signs of input give the same figures, and mismatch samples will add an offset.
 
-## Layout
+## Drawn core
 
-The bottom-plate capacitors (CBOT0 to CBOT3, CBOTN0 to CBOTN3) are estimates and go once the core is drawn. Extraction also adds the plates' wiring, which adds charge of the unit's own sign, so the inverted unit must be sized again from the extracted modulator run, to stay within 1 % at every corner.
+The bottom-plate estimates (3.4 fF on each B, 0.3 fF on each E) were removed once the core was drawn, and the modulator now simulates the extracted frontend. The drawn plates carry 10.8 to 11.0 fF on A, 14.6 to 14.7 fF on B (4.4 fF of it bottom plate) and 8.5 to 9.1 fF on D and E, alike within 0.7 fF over the four units. With the 1.45 um inverted unit of the schematic, the extracted gain error was -0.35 % at tt, -1.03 % at ss_cold and -0.18 % at ff_hot (`signoff sim signoff/arlem.toml modulator --corner CORNER --samples 0`, run on a copy of the project with the layout of that time). The inverted unit was therefore enlarged to 1.65 um (6.7 fF at tt, about 1.4 fF more, which is 0.56 % of Cu), and the layout redrawn from the netlist.
+
+Extracted frontend with the 1.65 um inverted unit, other blocks from their schematics, made by `signoff sim signoff/arlem.toml modulator --corner CORNER --samples 0 --out build/work/lead_ext/mod_CORNER`:
+
+| corner | gain_error_pct | mean_error_pct | mean_corrected_error_pct | supply_uw |
+|---|---|---|---|---|
+| tt | +0.28 | 0.60 | 0.11 | 98.9 |
+| ss_cold | -0.41 | 0.24 | 0.13 | 49.3 |
+| ff_hot | +0.41 | 0.67 | 0.21 | 162.7 |
+
+The enlargement moved the extracted gain error by +0.59 % to +0.63 % at each corner. The schematic tables above were made with the 1.45 um inverted unit and the bottom-plate estimates, before the core was drawn, and the schematic was not rerun with the 1.65 um unit.
 
 ## Runs
 
