@@ -159,10 +159,9 @@ XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * common-mode error amplifier
 * 2 uA tail, copy of the bias diode
 XMPCT CTAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 uA each at 2/2, a low gm so that the cm loop crosses well below the pole of the CMP
-* diode; at 4/1 the cm loop kept 36 deg at ss, -40 C, 1.62 V with res and cap low, extracted
-XMPC1 CD1 CMS CTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPC2 CD2 VCM CTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA each, gm/ID 16 at L 1
+XMPC1 CD1 CMS CTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC2 CD2 VCM CTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 uA diodes, gm/ID 14 at L 2
 XMNC1 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNC2 CD2 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

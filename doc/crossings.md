@@ -1,45 +1,57 @@
 # Crossing runs
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow. The runs used scratch configurations with these corners: ss at -40 C and 1.62 V, ff at 85 C and 1.62 V, and the passives set against the transistors (ss at -40 C with res and cap low, ff at 85 C with res and cap high, both at 1.62 V). All figures are from the schematic.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with the corners of mk/crossings.toml: ss at -40 C and 1.62 V with res and cap high (the ss_cold corner), ff at 85 C and 1.62 V with res and cap low, and the passives set against the transistors (ss at -40 C with res and cap low, ff at 85 C with res and cap high, both at 1.62 V). `make crossings` repeats them. Every bench takes its bias from arlem_bias. The first integrator with its DAC is the extracted layout, and the other blocks are schematics.
 
 ## OTA loop in the integrator (ota_loop)
 
+The first crossing runs on the extracted core found the differential margin at 55.0 deg and the common-mode margin at 36 deg with the passives low (design failure note on the OTA loops at ss_cold with passives low). The figures below are from the mended OTA, made by `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0` on a copy of the project with the mended OTA and its layout redrawn.
+
 | crossing | unity gain (MHz) | phase margin (deg) | cm phase margin (deg) |
 |---|---|---|---|
-| ss, -40 C, 1.62 V | 13.8 | 80.6 | 65.9 |
-| ff, 85 C, 1.62 V | 15.2 | 87.7 | 78.1 |
-| ss, -40 C, 1.62 V, passives low | 13.0 | 63.4 | 65.2 |
-| ff, 85 C, 1.62 V, passives high | 17.9 | 95.7 | 83.6 |
+| ss, -40 C, 1.62 V | 8.38 | 78.6 | 73.3 |
+| ff, 85 C, 1.62 V | 16.7 | 79.1 | 77.0 |
+| ss, -40 C, 1.62 V, passives low | 11.9 | 66.7 | 60.9 |
+| ff, 85 C, 1.62 V, passives high | 15.1 | 88.2 | 80.4 |
+
+## Injection and modulator (injection, modulator)
+
+These ran before the OTA's compensation was mended (run folders build/crossings/CROSSING, from `make crossings`), with the OTA of that time. The one-slot sweep misses 0.1 % at ss, -40 C, where the OTA is slowest, while four slots stay below 0.025 %.
+
+| crossing | nonlinearity, four slots (%) | one slot (%) | residue (%) | mean error (% FS) | gain error (%) | supply (uW) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 0.024 | 0.113 | 1.71 | 0.24 | -0.41 | 49.3 |
+| ff, 85 C, 1.62 V | 0.073 | 0.086 | 0.17 | 0.11 | +0.21 | 121.3 |
+| ss, -40 C, 1.62 V, passives low | 0.012 | 0.068 | 0.97 | 0.34 | -0.22 | 63.9 |
+| ff, 85 C, 1.62 V, passives high | 0.026 | 0.088 | 0.82 | 0.74 | +0.95 | 93.1 |
+
+The residue is read as the plate voltage against the virtual ground at the end of a dump, so at ss, -40 C it also carries the virtual-ground error of the slower extracted loop (about 16 mV against 10 mV on the schematic). The gain error with the passives high at ff is +0.95 %, the nearest to the 1 % target, because the inverted unit, a small MIM with a large share of perimeter capacitance, follows the cap corner less than the error that it cancels there.
 
 ## gm-C loop (gmc_loop)
 
+Schematic, from the same runs.
+
 | crossing | cm phase margin (deg) | gm (uS) | dc gain (dB) | cm error (mV) |
 |---|---|---|---|---|
-| ss, -40 C, 1.62 V | 116.2 | 2.13 | 39.7 | -8.6 |
-| ff, 85 C, 1.62 V | 118.1 | 1.88 | 39.6 | -8.5 |
-| ss, -40 C, 1.62 V, passives low | 115.8 | 2.52 | 39.9 | -9.0 |
-| ff, 85 C, 1.62 V, passives high | 118.4 | 1.66 | 39.4 | -8.9 |
+| ss, -40 C, 1.62 V | 116.8 | 1.89 | 39.6 | -8.7 |
+| ff, 85 C, 1.62 V | 117.3 | 2.17 | 39.7 | -7.8 |
+| ss, -40 C, 1.62 V, passives low | 116.1 | 2.57 | 39.9 | -9.7 |
+| ff, 85 C, 1.62 V, passives high | 117.8 | 1.63 | 39.4 | -8.3 |
 
 ## Comparator (comparator)
 
-| crossing | decision time at 1 mV (ns) |
-|---|---|
-| ss, -40 C, 1.62 V | 1.11 |
-| ff, 85 C, 1.62 V | 0.51 |
-
-The passives do not enter this bench's result, so the other two crossings repeat these figures.
-
-The OTA loop, gm-C loop and comparator figures above come from the benches as committed, each loaded by the real comparator held in reset.
+A 1 mV input is decided in 1.11 ns at ss, -40 C and 0.51 ns at ff, 85 C, both at 1.62 V. The passives do not enter this bench.
 
 ## Bias start-up (startup)
 
-Every crossing gave a delay of 0 us for both ramps (the bias is within 5 % of its final current before the ramp ends).
+Both slow ramps give a delay of 0 us at every crossing (the bias is within 5 % before the ramp ends). The 1 us ramp is the one that shows a delay.
 
-| crossing | final IB_OTA (uA) | expected (uA) | error | start-up share |
-|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 1.746 | 1.660 | +5.2 % | 0.0002 % |
-| ss, -40 C, 1.62 V, res low | 2.062 | 1.947 | +5.9 % | 0.0002 % |
-| ff, 85 C, 1.62 V | 2.001 | 2.241 | -10.7 % | 0.0015 % |
-| ff, 85 C, 1.62 V, res high | 1.739 | 1.969 | -11.6 % | 0.0023 % |
+| crossing | final IB_OTA (uA) | designed (uA) | error | start-up share | delay after 1 us ramp (us) |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 1.527 | 1.458 | +4.7 % | under 0.0001 % | 0.78 |
+| ff, 85 C, 1.62 V | 2.382 | 2.629 | -9.4 % | 0.0001 % | 0.82 |
+| ss, -40 C, 1.62 V, passives low | 2.062 | 1.947 | +5.9 % | under 0.0001 % | 0.76 |
+| ff, 85 C, 1.62 V, passives high | 1.739 | 1.969 | -11.6 % | 0.0002 % | 1.02 |
 
-Not run yet: the injection bench and the modulator.
+## Mismatch of the OTA loop and the injection sweep
+
+MISMATCH_TEXT
