@@ -23,16 +23,19 @@ bench, row or run that now shows it, and "status" says where the design stands o
      - serious
      - Loop unity gain raised, second stage 16 uA per side, OTA near 50 uA. The packet time constant
        is set by Rs.
-     - ota_loop (unity_gain_mhz: 15.0 to 15.9 MHz), injection (vg_peak_mv), supply_power (96 uW).
-       Open: the excursion is 78 to 110 mV differential over the corners, above the plan's 20 mV
-       target, while the charge stays linear to 0.04 % or better.
+     - ota_loop on the extracted core (unity_gain_mhz: 8.3 to 20.7 MHz with the real bias),
+       injection (vg_peak_mv), supply_power (98.9 uW). Open: the excursion is 84 to 91 mV
+       differential over the corners, above the plan's 20 mV target, while the charge stays linear
+       to 0.062 % or better.
    * - R2
      - The virtual-ground gates pass 0.7 V through the NMOS alone, whose resistance moves 2 times
        over corners, so a gate-set time constant ran from 6 to 30 ns.
      - serious
-     - A res_high_po Rs of 27 kOhm in each dump path sets the time constant, with lvt gates below
+     - A res_high_po Rs of 25 kOhm in each dump path sets the time constant, with lvt gates below
        Rs/5.
-     - injection (residue_pct): 0.08 % at tt, 0.85 % at ss_cold, 0.15 % at ff_hot.
+     - injection on the extracted core (residue_pct): 0.05 % at tt, 1.59 % at ss_cold, 0.09 % at
+       ff_hot. The ss_cold figure also counts the virtual-ground error of the slower extracted loop
+       at the end of the dump.
    * - R3
      - In SINGLE, cap 2 still charged across its own dump and shorted VREFP to the virtual ground.
      - serious
@@ -68,18 +71,20 @@ bench, row or run that now shows it, and "status" says where the design stands o
      - The mean-error budget left out the window term, the R1 leak and incomplete dumps.
      - serious
      - Every term budgeted; the deck prints the corrected mean beside the plain one.
-     - modulator rows (0.97, 1.32 and 0.89 % FS at tt, ss_cold, ff_hot), mean_corrected_error_pct.
+     - modulator rows on the extracted core (0.60, 0.24 and 0.67 % FS at tt, ss_cold, ff_hot),
+       mean_corrected_error_pct, gain_error_pct.
    * - R9
      - An OTA offset enters the mean 2.25 times through the floating unit capacitors.
      - moderate
      - Input pair of 160 um2 per side.
-     - modulator_mean_mismatch: 0.92 to 1.02 % FS over five samples.
+     - modulator_mean_mismatch: 0.09 to 0.64 % FS over five samples, extracted core.
    * - R10
      - A 0.02 % injection target failed 72 dB at ss_cold.
      - serious
      - Target 0.01 %, NTF (1 - z^-1)^2.
-     - injection: 0.014, 0.0025 and 0.036 % at tt, ss_cold and ff_hot, so the 0.01 % target is
-       missed at tt and ff_hot while the 0.1 % row holds. The model is not built yet (listed).
+     - injection on the extracted core: 0.013, 0.019 and 0.062 % at tt, ss_cold and ff_hot, so the
+       0.01 % target is missed at every corner while the 0.1 % row holds. The model is not built
+       yet (listed).
    * - R11
      - The CPU budget was full on the plan's own times.
      - serious
@@ -118,7 +123,7 @@ bench, row or run that now shows it, and "status" says where the design stands o
        corners of those benches were not the modulator's.
      - serious
      - Every block bench takes its bias from an arlem_bias instance with both outputs loaded as in
-       the modulator. The ss_cold loop now crosses at 7.4 MHz (extracted), not 15.9 MHz.
+       the modulator. The ss_cold loop now crosses at 8.3 MHz (extracted), not 15.9 MHz.
      - Every row at every corner, rerun. Met, figures in the README.
    * - T2
      - Both start-up ramps are slower than the bias, so delay_us read 0 and the open start-up was
@@ -136,17 +141,18 @@ bench, row or run that now shows it, and "status" says where the design stands o
      - Terms measured one by one (DAC gain error). An inverted unit beside each unit takes the plate
        and virtual-ground charge back, sized on the extracted core. gain_error_pct is printed by the
        modulator bench.
-     - modulator at every corner on the extracted core: +0.28, -0.41 and +0.41 %. make dc-sweep.
-       Met.
+     - modulator at every corner on the extracted core: +0.35, -0.08 and +0.36 %. make dc-sweep
+       (schematic, before the core was drawn). Met.
    * - T4
      - Several rows passed with little room: input noise 28.9 of 30 uV, OTA phase margin 63.4 deg
        at one crossing, mean 1.32 % FS at ss_cold.
      - moderate
      - Margin column in the README, noise printed at every corner. The mean error fell with the gain
-       error. The noise is dominated by the OTA's flicker noise (second stage, loads and pair);
-       larger second-stage devices gained 1.6 uV and cost phase margin at ff, so the OTA is
-       unchanged.
-     - README margins. Open as an aim: input noise keeps 4 % of margin, the OTA phase margin 21 %.
+       error. The noise is dominated by the OTA's flicker noise (second stage, loads and pair).
+       Larger second-stage devices gained 1.6 uV and cost phase margin at ff, so they were not
+       kept.
+     - README margins. Open as an aim: input noise keeps 4 % of margin. The OTA's common-mode loop
+       keeps 39 deg at the passives-low crossing, listed in signoff/pending.
    * - T5
      - The noise and ota_loop decks instantiated arlem_ota and arlem_dac, which a drawn
        arlem_frontend no longer supplies.
@@ -157,8 +163,9 @@ bench, row or run that now shows it, and "status" says where the design stands o
    * - T8
      - The OTA loop crossings ran on an ideal bias and the schematic.
      - moderate
-     - Rerun with the real bias on the extracted core (doc/crossings.md).
-     - make crossings. See doc/crossings.md.
+     - Rerun with the real bias on the extracted core (doc/crossings.md). The differential margin
+       was 55.0 deg with the passives low, mended with a 25 kOhm Miller zero resistor.
+     - make crossings: 65.6 deg or more. The common-mode margin there is 39 deg (pending).
    * - T9
      - The modulator's SNDR had never been measured on transistors, and a short plain FFT reads
        52 dB on the transistors and on the designed loop alike.
@@ -166,12 +173,14 @@ bench, row or run that now shows it, and "status" says where the design stands o
      - make sine-typ: the whole modulator on transistors with a -6 dBFS sine, 8192 periods after
        settling, windowed FFT with the whole band's noise, beside the designed loop's model on the
        same input, and the thermal noise estimate added.
-     - make sine-typ, recorded in the README.
+     - make sine-typ on the schematic before the inverted unit and the drawn core: 79.8 dB at tt
+       with thermal noise, 71.5 dB at ss_cold. Not repeated on the circuit as it stands
+       (pending, with the ss_cold gap).
    * - T10
      - Long transistor runs stopped with 'Timestep too small' at a slot edge.
      - serious
      - The cause is ngspice's breakpoint tolerance at corners that CLK_SLOT and CLK_FS share, not the
        time base of d_cosim. CLK_FS is a behavioural source of the same trapezoid in long decks
        (design failure note on coinciding clock breakpoints).
-     - make sine-typ runs past the old instant. Met.
+     - Both sine runs ran to 3.30 ms, past the old 811.33 us. Met.
 

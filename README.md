@@ -2,7 +2,7 @@
 
 ARLEM is a second-order, single-bit, continuous-time delta-sigma modulator on SKY130 for a microwatt sensor readout chip. It is specified for 72 dB SNDR in a 10 kHz band at a 2.56 MHz sample rate (OSR 128), from a 1.62 V to 1.98 V supply over -40 C to 85 C, untrimmed.
 
-The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is dumped in four equal packets, one per slot of a 10.24 MHz slot clock, through four floating unit capacitors, so the first-integrator OTA never takes more than a quarter of the charge at once. Each packet passes through a res_high_po resistor on the virtual-ground side of its switches, which sets the packet time constant (13 ns at tt) and keeps the OTA out of slew. A small inverted unit beside each unit, charged the other way round, takes back the charge that the plates' parasitics and the virtual-ground error add, so the DAC delivers 8 Cu Vref a period within 0.5 %. The slot sequencer is the only logic. It is SystemVerilog, run in ngspice through d_cosim and Icarus.
+The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is dumped in four equal packets, one per slot of a 10.24 MHz slot clock, through four floating unit capacitors, so the first-integrator OTA never takes more than a quarter of the charge at once. Each packet passes through a res_high_po resistor on the virtual-ground side of its switches, which sets the packet time constant (13 ns at tt) and keeps the OTA out of slew. A small inverted unit beside each unit, charged the other way round, takes back the charge that the plates' parasitics and the virtual-ground error add, so the DAC delivers 8 Cu Vref a period within 0.5 % at every corner. The slot sequencer is the only logic. It is SystemVerilog, run in ngspice through d_cosim and Icarus.
 
 ```
             R1 250k                              gm-C (Rz C2 zero)     StrongARM + SR latch
@@ -18,21 +18,61 @@ The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is
 
 The first integrator with its DAC (arlem_frontend) is drawn, and every figure marked extracted was simulated on its extracted netlist (capacitance only) with the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. Every block bench takes its bias from the IP's own arlem_bias cell. The table gives the figures of the clean-clone run of `.ci/run` (`signoff run` of both configurations, run folders build/signoff/arlem and build/signoff/arlem_frontend). The margin is the worst corner's distance to the limit as a share of the limit. No figure comes from a model yet.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | margin | source |
+|---|---|---|---|---|---|---|
+| modulator_mean_typical, mean error at +0.4 V over 256 periods | at most 2 % FS | 0.60 | | | 70 % | extracted core |
+| modulator_mean | at most 2 % FS | 0.60 | 0.24 | 0.67 | 66 % | extracted core |
+| modulator_mean_mismatch, five fixed-seed samples | at most 2 % FS | 0.09 to 0.64 | | | 68 % | extracted core |
+| gain error from the corrected mean (no row, target 1 %) | | +0.35 % | -0.08 % | +0.36 % | | extracted core |
+| supply_power | at most 180 uW | 98.9 | (49.3) | (162.6) | 45 % | extracted core |
+| injection_nonlinearity, four slots | at most 0.1 % | 0.013 | 0.019 | 0.062 | 38 % | extracted core |
+| one slot (SINGLE), for comparison | | 0.014 | 0.128 | 0.064 | | extracted core |
+| ota_phase_margin | at least 55 deg | 83.0 | 78.3 | 77.9 | 42 % | extracted core |
+| ota_cm_phase_margin | at least 45 deg | 70.4 | 57.9 | 69.2 | 29 % | extracted core |
+| gmc_cm_phase_margin | at least 45 deg | 117.6 | 116.8 | 117.6 | 160 % | schematic |
+| input_noise, 10 Hz to 10 kHz, estimate | at most 30 uV rms | 28.9 | (33.2) | (24.3) | 4 % | extracted core, .noise |
+| bias_startup, 100 us and 1 ms ramps | at most 10 us | 0 | 0 | 0 | | schematic |
+| bias_startup_fast, 1 us ramp (project row) | at most 10 us | 0.46 | 0.78 | 0.62 | 92 % | schematic |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus |
+| DRC, LVS, extraction of arlem_frontend | zero errors, match | pass | | | | layout |
 
-At tt the OTA's loop crosses at UGF_TT MHz (ss_cold UGF_SS, ff_hot UGF_FF). The supply row is judged at tt only, the other corners are shown in parentheses, and so is the noise row, whose estimate is printed at every corner for the model. The noise row is an estimate: .noise with the DAC held, every share other than R1 scaled by 1 + Vfs/Vref (2.27 at tt), plus the DAC's kT/C term of 10.3 uV. The OTA's flicker noise (its second stage, loads and input pair) sets most of it, so the noise row keeps only 4 % of margin. Larger second-stage devices gained 1.6 uV and cost phase margin at ff, so they were not kept.
+The rows of the configuration of kind analog (signoff/arlem_frontend.toml) give the same OTA and injection figures, but they stand in signoff/pending, because their benches bias and load the core with arlem_bias, arlem_gmc and arlem_comparator, which are not drawn. The comparator decides a 1 mV input in 0.34 to 1.11 ns over the corners (no row, budget 30 ns).
 
-The four-slot DAC shows in the virtual-ground excursion, VG_TT mV differential at tt against VG1_TT mV for one dump of all four units, and in the linearity where the OTA is slowest: at ss_cold one slot gives ONE_SS % of full charge, over the 0.1 % limit, against FOUR_SS % for four slots. At tt and ff_hot both modes are alike, and the bow that remains comes from the OTA's finite gain over the x1 swing. The injection bench repeats its null point with a smaller step limit, and the two differ by about 0.001 % of full charge, the sweep's numerical floor.
+The extracted OTA loop crosses at 16.4 MHz at tt, 8.3 MHz at ss_cold and 20.7 MHz at ff_hot. Full scale from the replicas is 1.019 V, 1.258 V and 0.798 V. The supply row is judged at tt only, the other corners are shown in parentheses, and so is the noise row, whose estimate is printed at every corner for the model. The noise row is an estimate: .noise with the DAC held, every share other than R1 scaled by 1 + Vfs/Vref (2.27 at tt), plus the DAC's kT/C term of 10.3 uV. The OTA's flicker noise (its second stage, loads and input pair) sets most of it, so the noise row keeps only 4 % of margin. Larger second-stage devices gained 1.6 uV and cost phase margin at ff, so they were not kept.
+
+The four-slot DAC shows in the virtual-ground excursion, 87 mV differential at tt against 275 mV for one dump of all four units, and in the linearity where the OTA is slowest: at ss_cold one slot gives 0.128 % of full charge, over the 0.1 % limit, against 0.019 % for four slots. At tt and ff_hot both modes are alike, and the bow that remains comes from the OTA's finite gain over the x1 swing. The injection bench repeats its null point with a smaller step limit, and the two differ by about 0.001 % of full charge, the sweep's numerical floor.
 
 The gain error of the DAC and each of its terms are described in doc/gain_error.md. The start-up delay after a 1 us supply ramp is held by the project's own row bias_startup_fast at the locked 10 us.
 
 ### DC sweep
 
-DC_SWEEP
+`make -j3 dc-sweep` runs the modulator at tt at five DC inputs. The table below is from the schematic with the first inverted-unit size (1.45 um) and the bottom-plate estimates, before the core was drawn (run folders build/work/gain/dc_sweep/VIN). It has not been repeated on the extracted core, where the inverted unit is 1.65 um and the gain error at +0.4 V is +0.28 % at tt.
+
+| input (V) | mean error (% FS) | corrected (% FS) | gain error (%) |
+|---|---|---|---|
+| -0.6 | 0.28 | 0.053 | +0.091 |
+| -0.3 | 0.53 | 0.022 | +0.076 |
+| 0 | 0.000 | 0.000 | |
+| +0.3 | 0.53 | 0.022 | +0.075 |
+| +0.6 | 0.28 | 0.053 | +0.089 |
+
+What is left of the plain mean error is the window term, the first integrator's change over 256 periods.
 
 ### Transistor SNDR
 
-SINE_TEXT
+`make sine-typ` runs the whole modulator on transistors at tt with a -6 dBFS sine of the corner's full scale (9 cycles in 8192 periods, 2.8125 kHz) after 256 periods of settling, and reads SNDR from a Hann-windowed FFT with the noise of the whole 10 Hz to 10 kHz band counted, the bins under DC and the tone's lobe filled from their neighbours. The same measurement reads a sine with white noise of known 80 dB SNDR as 79.5 dB, and the designed loop's own model on the same input and window as 84.5 dB (85.2 dB on a record 16 times longer). A deck that runs past 488 us with both clocks writes CLK_FS as a behavioural source (design failure note on coinciding clock breakpoints).
+
+The two runs below are from the schematic of the circuit before the DAC's inverted unit, the drawn core and the 25 kOhm Miller zero resistor (run folders build/work/sine/CORNER/spec/sine/CORNER), and have not been repeated on the circuit as it stands, so the row stays in signoff/pending.
+
+| | tt | ss_cold |
+|---|---|---|
+| SNDR, transistors | 83.8 dB | 71.9 dB |
+| with the thermal noise estimate added | 79.8 dB (28.9 uV) | 71.5 dB (33.1 uV) |
+| designed loop's model, same input and window | 84.5 dB | 84.5 dB |
+| peaks of x1, x2 and the virtual ground | 0.562 V, 0.717 V, 97 mV | 0.606 V, 0.745 V, 118 mV |
+| CPU time | 3.1 h | 3.1 h |
+
+At tt the transistors come within 0.7 dB of the designed loop. At ss_cold a third harmonic at -72.4 dBc takes 12.6 dB. The gm-C's compression was ruled out (a loop model with the gm-C's measured curve at ss_cold reads 85.4 dB), and the first integrator, whose virtual ground carries a cubic term in x1 about 4 times that at tt, is the lead. The -6 dBFS peak at ss_cold (0.629 V) lies outside the injection sweep's +-0.6 V.
 
 ### Crossings and mismatch
 
@@ -65,7 +105,17 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and 
 
 ## CPU time
 
-CPU_TEXT
+Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` with an empty HOME took 28 minutes on 8 cores (153 CPU-minutes), with both configurations side by side. Most of it is the eight modulator runs (three corners and five mismatch samples) on the extracted core.
+
+| bench | CPU time per corner |
+|---|---|
+| modulator (272 periods with d_cosim, extracted core) | 12 to 15 min |
+| injection (52 transients and a repeat, extracted core) | 4 to 6 min |
+| ota_loop, gmc_loop, noise, comparator | under 10 s |
+| startup (three ramps) | 12 s |
+| make layout, then DRC, LVS and extraction | 2 s, then 11, 2 and 2 s |
+| sequencer (Icarus) | 2 s |
+| sine (make sine-typ, outside CI) | 3.1 h |
 
 ## Layout
 

@@ -4,18 +4,18 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 ## OTA loop in the integrator (ota_loop)
 
-The first crossing runs on the extracted core found the differential margin at 55.0 deg and the common-mode margin at 36 deg with the passives low (design failure note on the OTA loops at ss_cold with passives low). The figures below are from the mended OTA, made by `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0` on a copy of the project with the mended OTA and its layout redrawn.
+The first crossing runs on the extracted core found the differential margin at 55.0 deg and the common-mode margin at 36 deg with the passives low (design failure note on the OTA loops at ss_cold with passives low). The Miller zero resistor is now 25 kOhm. The figures below are from that OTA, made by `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0` on a copy of the project with the layout redrawn. The common-mode margin with the passives low stays under its 45 deg and is listed in signoff/pending.
 
 | crossing | unity gain (MHz) | phase margin (deg) | cm phase margin (deg) |
 |---|---|---|---|
-| ss, -40 C, 1.62 V | 8.38 | 78.6 | 73.3 |
-| ff, 85 C, 1.62 V | 16.7 | 79.1 | 77.0 |
-| ss, -40 C, 1.62 V, passives low | 11.9 | 66.7 | 60.9 |
-| ff, 85 C, 1.62 V, passives high | 15.1 | 88.2 | 80.4 |
+| ss, -40 C, 1.62 V | 8.27 | 78.3 | 57.9 |
+| ff, 85 C, 1.62 V | 17.5 | 78.0 | 69.1 |
+| ss, -40 C, 1.62 V, passives low | 11.5 | 65.6 | 39.0 |
+| ff, 85 C, 1.62 V, passives high | 15.7 | 87.2 | 74.5 |
 
 ## Injection and modulator (injection, modulator)
 
-These ran before the OTA's compensation was mended (run folders build/crossings/CROSSING, from `make crossings`), with the OTA of that time. The one-slot sweep misses 0.1 % at ss, -40 C, where the OTA is slowest, while four slots stay below 0.025 %.
+These ran with the 18 kOhm Miller zero resistor (run folders build/crossings/CROSSING, from `make crossings`). With 25 kOhm the four-slot figure at ff, 85 C, 1.62 V is 0.074 % (one slot 0.089 %), from a copy of the project with the layout redrawn; the other crossings of these two benches were not repeated. The one-slot sweep misses 0.1 % at ss, -40 C, where the OTA is slowest, while four slots stay below 0.025 %.
 
 | crossing | nonlinearity, four slots (%) | one slot (%) | residue (%) | mean error (% FS) | gain error (%) | supply (uW) |
 |---|---|---|---|---|---|---|
@@ -54,4 +54,15 @@ Both slow ramps give a delay of 0 us at every crossing (the bias is within 5 % b
 
 ## Mismatch of the OTA loop and the injection sweep
 
-MISMATCH_TEXT
+Five fixed-seed mismatch samples at tt, extracted core, made by `make block-mismatch` (run folder build/block-mismatch).
+
+| bench | nominal | five samples |
+|---|---|---|
+| ota_loop, phase margin (deg) | 83.0 | 82.5 to 83.6 |
+| ota_loop, unity gain (MHz) | 16.4 | 13.5 to 19.2 |
+| ota_loop, cm phase margin (deg) | 70.4 | 69.6 to 71.4 |
+| injection, nonlinearity, four slots (%) | 0.013 | 0.012 to 0.018 |
+| injection, nonlinearity, one slot (%) | 0.014 | 0.012 to 0.039 |
+| injection, residue (%) | 0.05 | 0.02 to 0.12 |
+
+The unity gain moves with the bias cell's own mismatch, which sets the OTA's current.

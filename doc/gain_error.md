@@ -84,15 +84,17 @@ The fitted gain error is +0.087 % and the offset 0.0002 % FS. What is left of th
 
 The bottom-plate estimates (3.4 fF on each B, 0.3 fF on each E) were removed once the core was drawn, and the modulator now simulates the extracted frontend. The drawn plates carry 10.8 to 11.0 fF on A, 14.6 to 14.7 fF on B (4.4 fF of it bottom plate) and 8.5 to 9.1 fF on D and E, alike within 0.7 fF over the four units. With the 1.45 um inverted unit of the schematic, the extracted gain error was -0.35 % at tt, -1.03 % at ss_cold and -0.18 % at ff_hot (`signoff sim signoff/arlem.toml modulator --corner CORNER --samples 0`, run on a copy of the project with the layout of that time). The inverted unit was therefore enlarged to 1.65 um (6.7 fF at tt, about 1.4 fF more, which is 0.56 % of Cu), and the layout redrawn from the netlist.
 
-Extracted frontend with the 1.65 um inverted unit, other blocks from their schematics, made by `signoff sim signoff/arlem.toml modulator --corner CORNER --samples 0 --out build/work/lead_ext/mod_CORNER`:
+Extracted frontend with the 1.65 um inverted unit and the OTA's 25 kOhm Miller zero resistor, other blocks from their schematics, from the clean-clone run of `.ci/run` (run folders build/signoff/arlem/spec/modulator/CORNER):
 
 | corner | gain_error_pct | mean_error_pct | mean_corrected_error_pct | supply_uw |
 |---|---|---|---|---|
-| tt | +0.28 | 0.60 | 0.11 | 98.9 |
-| ss_cold | -0.41 | 0.24 | 0.13 | 49.3 |
-| ff_hot | +0.41 | 0.67 | 0.21 | 162.7 |
+| tt | +0.35 | 0.60 | 0.14 | 98.9 |
+| ss_cold | -0.08 | 0.24 | 0.03 | 49.3 |
+| ff_hot | +0.36 | 0.67 | 0.18 | 162.6 |
 
-The enlargement moved the extracted gain error by +0.59 % to +0.63 % at each corner. The schematic tables above were made with the 1.45 um inverted unit and the bottom-plate estimates, before the core was drawn, and the schematic was not rerun with the 1.65 um unit.
+The five mismatch samples at tt give gain_error_pct from -0.74 % to +0.99 %. That figure also carries each sample's offset, which at +0.4 V reads as a gain error.
+
+With the 18 kOhm Miller resistor of that time, the enlargement moved the extracted gain error by +0.59 % to +0.63 % at each corner (to +0.28 %, -0.41 % and +0.41 %). The schematic tables above were made with the 1.45 um inverted unit and the bottom-plate estimates, before the core was drawn, and the schematic was not rerun with the 1.65 um unit.
 
 ## Runs
 
