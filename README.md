@@ -72,7 +72,7 @@ The two runs below are from the schematic of the circuit before the DAC's invert
 | peaks of x1, x2 and the virtual ground | 0.562 V, 0.717 V, 97 mV | 0.606 V, 0.745 V, 118 mV |
 | CPU time | 3.1 h | 3.1 h |
 
-At tt the transistors come within 0.7 dB of the designed loop. At ss_cold a third harmonic at -72.4 dBc takes 12.6 dB. The gm-C's compression was ruled out (a loop model with the gm-C's measured curve at ss_cold reads 85.4 dB), and the first integrator, whose virtual ground carries a cubic term in x1 about 4 times that at tt, is the lead. The -6 dBFS peak at ss_cold (0.629 V) lies outside the injection sweep's +-0.6 V.
+At tt the transistors come within 0.7 dB of the designed loop. At ss_cold a third harmonic at -72.4 dBc takes 12.6 dB. The gm-C's compression was ruled out (a loop model with the gm-C's measured curve at ss_cold reads 85.4 dB), and the first integrator, whose virtual ground carries a cubic term in x1 about 4 times that at tt, is the likely source, not yet proven. The -6 dBFS peak at ss_cold (0.629 V) lies outside the injection sweep's +-0.6 V.
 
 ### Crossings and mismatch
 
