@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from arlem import bitstream
-from arlem.report import MeasurementError, figure, log_path, parse_number, print_figures, records
+from arlem.report import MeasurementError, figure, log_path, parse_number, print_figures, records, single_record
 
 WINDOW = 256
 GAIN_SMALLEST = 0.05
@@ -27,14 +27,7 @@ def read(lines):
         if index in bits:
             raise MeasurementError(f"bit {index} was sampled twice")
         bits[index] = parse_number(fields.get("v", ""), f"bit {index}")
-    windows = list(records(lines, "modulator_window"))
-    if len(windows) != 1:
-        raise MeasurementError(f"expected one modulator_window record, found {len(windows)}")
-    window = {}
-    for name in FIELDS:
-        if name not in windows[0]:
-            raise MeasurementError(f"modulator_window lacks {name}")
-        window[name] = parse_number(windows[0][name], name)
+    window = single_record(lines, "modulator_window", FIELDS)
     if sorted(bits) != list(range(WINDOW)):
         raise MeasurementError(f"expected bits 0 to {WINDOW - 1}, found {len(bits)}")
     return np.array([bits[k] for k in range(WINDOW)]), window

@@ -39,6 +39,19 @@ def records(lines, tag):
         yield fields
 
 
+def single_record(lines, tag, names):
+    """The numbers of the one record with this tag, which must hold every name."""
+    found = list(records(lines, tag))
+    if len(found) != 1:
+        raise MeasurementError(f"expected one {tag} record, found {len(found)}")
+    values = {}
+    for name in names:
+        if name not in found[0]:
+            raise MeasurementError(f"{tag} lacks {name}")
+        values[name] = parse_number(found[0][name], name)
+    return values
+
+
 def figure(name, value, digits=6):
     return f"{name} = {value:.{digits}g}"
 

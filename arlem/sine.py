@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from arlem import bitstream, loopdesign
-from arlem.report import MeasurementError, figure, log_path, parse_number, print_figures, records
+from arlem.report import MeasurementError, figure, log_path, parse_number, print_figures, records, single_record
 
 RATE = 1 / bitstream.PERIOD
 BAND = (10.0, 10e3)
@@ -91,14 +91,7 @@ def white_reference(periods, cycles, sndr_db, seed=1):
 
 
 def read(lines):
-    windows = list(records(lines, "sine_window"))
-    if len(windows) != 1:
-        raise MeasurementError(f"expected one sine_window record, found {len(windows)}")
-    window = {}
-    for name in FIELDS:
-        if name not in windows[0]:
-            raise MeasurementError(f"sine_window lacks {name}")
-        window[name] = parse_number(windows[0][name], name)
+    window = single_record(lines, "sine_window", FIELDS)
     periods = int(window["periods"])
     if periods != window["periods"] or periods < 256:
         raise MeasurementError(f"periods = {window['periods']} is no usable record length")
