@@ -12,6 +12,7 @@ include mk/sequencer.mk
 include mk/layout.mk
 include mk/dc_sweep.mk
 include mk/sine.mk
+include mk/flow.mk
 
 .PHONY: sim-typ corners injection blocks test check gmid loop crossings block-mismatch
 
