@@ -13,6 +13,8 @@ include mk/layout.mk
 include mk/dc_sweep.mk
 include mk/sine.mk
 include mk/flow.mk
+include mk/model.mk
+include mk/datasheet.mk
 
 .PHONY: sim-typ corners injection blocks test check gmid loop crossings block-mismatch
 
@@ -58,7 +60,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The two configurations run side by side. Each log is printed whole once both have ended, and
-# the target fails if either verdict is a failure.
+# the target fails if either verdict is a failure. The datasheet is then made from that run into
+# build/, which shows that it can be, and leaves the committed one alone.
 check: test rtl blocks layout
 	@mkdir -p build
 	$(SIGNOFF) run $(CONFIG) > build/signoff-arlem.log 2>&1 & modulator=$$!; \
@@ -67,6 +70,7 @@ check: test rtl blocks layout
 	cat build/signoff-arlem.log; cat build/signoff-arlem_frontend.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	test $$modulator -eq 0 && test $$frontend -eq 0
+	$(MAKE) -s datasheet DATASHEET=build/datasheet.md
 
 gmid:
 	$(PYTHON) -m arlem.gmid

@@ -45,7 +45,7 @@ VRC1 rc1 0 PWL(0 0 1u 1)
 .ic v(xa.x1p)=0.7 v(xa.x1n)=0.7
 .control
 set num_threads=1
-save vdd bit strobe unknown ip in refp refn xa.x1p xa.x1n vdd#branch vrefp#branch vrr1#branch vrcu#branch vrc1#branch
+save vdd bit strobe unknown ip in refp refn xa.x1p xa.x1n xa.x2p xa.x2n vdd#branch vrefp#branch vrr1#branch vrcu#branch vrc1#branch
 tran 1n 109.5u 0 2n
 
 * window from the 17th strobe
@@ -73,6 +73,14 @@ let r1 = 0.4/abs(ir1)
 let cu = abs(icu)/1e6
 let c1 = abs(ic1)/1e6
 let unknown = unknown_peak gt half
+* state at the first strobe, from which the real-number model starts
+meas tran tfirst when v(strobe)=$&half rise=1
+let tbit = tfirst + ts/2
+let y = v(xa.x2p) - v(xa.x2n)
+meas tran x1_first find x1 at=$&tfirst
+meas tran y_first find y at=$&tfirst
+meas tran bit_first find v(bit) at=$&tbit
+echo "modulator_start x1=$&x1_first y=$&y_first bit=$&bit_first"
 echo "modulator_window vin=$&vin vref=$&vref vdd=$&supply r1=$&r1 cu=$&cu c1=$&c1 x1_start=$&x1_start x1_end=$&x1_end idd=$&idd iref=$&iref unknown=$&unknown"
 
 * one bit per period, mid-period

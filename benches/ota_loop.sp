@@ -66,6 +66,9 @@ let phase_margin_deg = 180 + phase_wrapped
 let unity_gain_mhz = unity_gain_hz/1e6
 print unity_gain_mhz phase_margin_deg
 meas ac dc_loop_db find vdb(t) at=1k
+* loop gain curve for the datasheet, written into the run folder
+let loop_gain_db = db(t)
+wrdata ota_loop_gain.txt loop_gain_db tph
 
 * common mode
 * The cmfb loop closes inside the ota, so it is opened at its reference instead: VCM reaches only

@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
 requirements and the plan. A second review of the plan, also done by reading and arithmetic, added
 the cases S1 to S3. The first circuit was then read cell by cell with its clean-clone CI run and extra
 runs outside CI, and the plan for the corners, the drawn core, the model and the flow was reviewed
-again by reading. That added the cases T1 to T10; T6 and T7 concern the model and are listed with it. Each case below was worked through by hand; the column "covered by" names the
+again by reading. That added the cases T1 to T10, and the model's fit added M1. Each case below was worked through by hand; the column "covered by" names the
 bench, row or run that now shows it, and "status" says where the design stands on it.
 
 .. list-table::
@@ -160,6 +160,38 @@ bench, row or run that now shows it, and "status" says where the design stands o
      - Both decks are built on arlem_frontend, whose OTA outputs, C1 plates and virtual grounds are
        pins joined by the level above.
      - noise and ota_loop on the extracted core. Met.
+   * - T6
+     - A model fault planted in the drawn OTA's schematic never reaches the extracted netlist, or
+       breaks LVS, and a bench that stops is no catch. Ten times the OTA's noise still leaves about
+       73 dB at tt.
+     - serious
+     - The planted fault is a dropped digit in the gm-C's zero resistors (l=25 for l=250), a cell
+       that stays schematic. The fit carries it into rz (0.10 for 0.96 at tt) and the loop loses its
+       zero.
+     - fault gmc_zero_resistor_short on model_sndr. One run at tt read 44.6 dB over eight seeds,
+       the fitted zero time 65 ns for 618 ns.
+   * - T7
+     - With the 7-term Blackman-Harris window and 231 counted bins of 65536 points, one record's
+       in-band noise spreads by about 0.5 dB (one sigma), so a single-seed test cannot hold 0.2 dB,
+       and the bins left out under the DC lobe and the tone's lobe read SNDR 0.4 dB high.
+     - serious
+     - The noise under both lobes is filled from the nearest free bins on either side, which holds
+       for white and for shaped noise, where scaling to the whole band would read 0.45 dB low.
+       model_sndr takes the mean noise power of eight seeds and prints their spread.
+     - pytest of the spectrum code: the mean of 48 seeds of a sine with white noise within 0.2 dB of
+       its known SNDR at four tone positions, and a second-order loop written in the test against
+       a fitted-sine reference within 0.05 dB. model prints sndr_spread_db (0.59 dB at tt). Met.
+   * - M1
+     - The injection sweep is open loop, so x1 follows the input, and an error fitted against the
+       input would put an input-correlated error into the model's closed loop that the circuit does
+       not have.
+     - serious
+     - The model's fit holds x1 and the input apart: dumps from x1 held at -0.6 to +0.6 V at zero
+       input, from inputs of -0.7 to +0.7 V at zero x1, and with no dump. The error is fitted
+       against the middle of x1 over the window, and the input enters through kin alone.
+     - model and model_agreement at every corner, pytest of the fit (known answer, twice the
+       charge, missing and garbled records). The dump fit leaves 29 to 114 uV rms over the
+       corners.
    * - T8
      - The OTA loop crossings ran on an ideal bias and the schematic.
      - moderate

@@ -15,11 +15,11 @@ sine-typ: sine-corner
 
 # The figures are read again from the run log, so the noise of the corner is the one added.
 sine-corner: rtl
-	@mkdir -p $(SINE_DIR)/$(SINE_CORNER)
-	/usr/bin/time -f "cpu_s = %U user %S system, %e s wall" -o $(SINE_DIR)/$(SINE_CORNER)/time.txt \
+	@mkdir -p $(SINE_DIR)
+	/usr/bin/time -f "cpu_s = %U user %S system, %e s wall" -o $(SINE_DIR)/$(SINE_CORNER).time.txt \
 		$(SIGNOFF) sim $(CONFIG) sine --corner $(SINE_CORNER) --out $(SINE_DIR)/$(SINE_CORNER)
 	$(PYTHON) -m arlem.sine $(SINE_DIR)/$(SINE_CORNER)/spec/sine/$(SINE_CORNER)/run.log \
-		--noise-uv $(SINE_NOISE_UV) > $(SINE_DIR)/$(SINE_CORNER)/figures.txt; \
-		status=$$?; cat $(SINE_DIR)/$(SINE_CORNER)/figures.txt; exit $$status
-	@cat $(SINE_DIR)/$(SINE_CORNER)/time.txt
+		--noise-uv $(SINE_NOISE_UV) > $(SINE_DIR)/$(SINE_CORNER).figures.txt; \
+		status=$$?; cat $(SINE_DIR)/$(SINE_CORNER).figures.txt; exit $$status
+	@cat $(SINE_DIR)/$(SINE_CORNER).time.txt
 	@echo "run folder $(SINE_DIR)/$(SINE_CORNER)/spec/sine/$(SINE_CORNER)"

@@ -3,6 +3,7 @@ import pytest
 
 from arlem import sine
 from arlem.report import MeasurementError
+from cases.second_order import fitted_sndr_db, sine_bits
 
 PERIODS = 8192
 CYCLES = 9
@@ -46,6 +47,22 @@ def test_noise_under_the_lobe_is_put_back():
                 for seed in range(24)]
     assert readings[0]["counted"] == 25 and readings[0]["bins"] == 32
     assert np.mean([r["sndr_db"] for r in readings]) < 70.5
+
+
+def test_second_order_loop_against_a_fitted_sine():
+    # the reference removes the fitted tone and sums every band bin of the residue, so nothing is
+    # put back. Filling the lobes from the band's mean instead of their neighbours would read about
+    # 1 dB low on this steep noise.
+    readings = []
+    for phase in 0.8 * np.arange(8):
+        bits = sine_bits(0.5, CYCLES, PERIODS, phase)
+        reference, _ = fitted_sndr_db(bits, CYCLES, sine.hann, 1, 32)
+        readings.append(sine.band_sndr(bits, CYCLES)["sndr_db"] - reference)
+    assert np.mean(readings) == pytest.approx(0.0, abs=0.05)
+
+    bits = sine_bits(0.5, 16 * CYCLES, 16 * PERIODS)
+    reference, _ = fitted_sndr_db(bits, 16 * CYCLES, sine.hann, 1, 512)
+    assert sine.band_sndr(bits, 16 * CYCLES)["sndr_db"] == pytest.approx(reference, abs=0.02)
 
 
 def test_tone_too_near_dc_or_band_edge_fails():

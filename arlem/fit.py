@@ -1,0 +1,223 @@
+"""Parameters of the real-number model from the block runs of one corner.
+
+The dump runs of model/fit_frontend.sp hold one period of dac packets with a fixed bit from a held
+x1 and input. Each window of WINDOW seconds is read as
+
+    dx1 = kin vin WINDOW + err(xm) WINDOW + s (charge + sym(xm)) + asym(xm)
+
+with s = +1 for a low bit and -1 for a high one, and xm the middle of x1 over the window. err comes
+from the runs with no dump, the rest from a least-squares solve over all dump runs, so an error that
+follows x1 is fitted against x1 and not against the input.
+"""
+import math
+
+import numpy as np
+
+from arlem.report import MeasurementError, parse_number, records
+
+PERIOD = 390.625e-9
+WINDOW = 540e-9
+TAU = 15e-9
+DEGREE = 3
+RATE = 1 / PERIOD
+BAND = 10e3
+STEP_TIMES_NS = (20, 40, 80, 120, 200)
+STEP_KEYS = ("istep", "x1b", "vgb", *(f"{name}t{time}" for time in STEP_TIMES_NS for name in ("x1", "vg")))
+DUMP_KEYS = ("vin", "bit", "nodac", "x1start", "x1end")
+GMC_KEYS = ("x1", "ybefore", "y10", "y100", "y190")
+COMPARATOR_SKIP = 4
+ZERO_FLOOR = 1e-9
+SWING_CREEP = 0.03
+LINEAR_KNEE = 1e3
+
+
+class FitError(MeasurementError):
+    """The block runs do not support a model parameter."""
+
+
+def numbers(lines, tag, keys):
+    rows = []
+    for fields in records(lines, tag):
+        missing = [key for key in keys if key not in fields]
+        if missing:
+            raise FitError(f"{tag} record lacks {', '.join(missing)}")
+        rows.append({key: parse_number(fields[key], f"{tag} {key}") for key in keys})
+    if not rows:
+        raise FitError(f"no {tag} record")
+    return rows
+
+
+def printed(lines, name):
+    """The value of a 'name = number' line, which must appear exactly once."""
+    found = [line.split("=", 1)[1] for line in lines
+             if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(found) != 1:
+        raise FitError(f"expected one '{name} = ' line, found {len(found)}")
+    return parse_number(found[0].strip(), name)
+
+
+def polynomial(x, degree, first=0):
+    return np.column_stack([np.asarray(x, float) ** k for k in range(first, degree + 1)])
+
+
+def frontend(dumps, steps):
+    idle = [row for row in dumps if row["nodac"]]
+    active = [row for row in dumps if not row["nodac"]]
+    if len(idle) < DEGREE + 1:
+        raise FitError(f"{len(idle)} runs with no dump, {DEGREE + 1} needed for the rate error")
+    bits = {row["bit"] for row in active}
+    if bits != {0.0, 1.0}:
+        raise FitError("dump runs of both bits are needed")
+    if len({row["vin"] for row in active}) < 3:
+        raise FitError("dump runs at three inputs or more are needed")
+
+    # rate error of x1 with the dac idle
+    middle = np.array([(row["x1start"] + row["x1end"]) / 2 for row in idle])
+    rate = np.array([(row["x1end"] - row["x1start"]) / WINDOW for row in idle])
+    err = np.linalg.lstsq(polynomial(middle, DEGREE), rate, rcond=None)[0]
+
+    # kin, charge, sym1..3, asym0..3 from the dump runs
+    middle = np.array([(row["x1start"] + row["x1end"]) / 2 for row in active])
+    change = np.array([row["x1end"] - row["x1start"] for row in active])
+    sign = np.array([1.0 if row["bit"] == 0 else -1.0 for row in active])
+    vin = np.array([row["vin"] for row in active])
+    change = change - polynomial(middle, DEGREE) @ err * WINDOW
+    matrix = np.column_stack([vin * WINDOW, sign, sign[:, None] * polynomial(middle, DEGREE, 1),
+                              polynomial(middle, DEGREE)])
+    if len(active) < matrix.shape[1] + 2:
+        raise FitError(f"{len(active)} dump runs for {matrix.shape[1]} unknowns")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, change, rcond=None)
+    if rank < matrix.shape[1]:
+        raise FitError("the dump runs do not separate input, state and bit")
+    residual = change - matrix @ solution
+    kin, charge = solution[0], solution[1]
+    span = float(np.max(np.abs(middle)))
+    if kin <= 0 or charge <= 0:
+        raise FitError(f"kin {kin:.4g} and charge {charge:.4g} must both be positive")
+
+    gbw, beta, slew, slew_share, c1 = ota(steps)
+
+    return {
+        "kin": kin, "charge": charge,
+        **{f"err{k}": float(err[k]) for k in range(DEGREE + 1)},
+        **{f"sym{k}": float(solution[1 + k]) for k in range(1, DEGREE + 1)},
+        **{f"asym{k}": float(solution[2 + DEGREE + k]) for k in range(DEGREE + 1)},
+        "tau": TAU, "gbw": gbw, "beta": beta, "slew": slew, "span": span,
+        "fit_residual_uv": 1e6 * float(np.sqrt(np.mean(residual ** 2))),
+        "c1_pf": 1e12 * c1, "slew_share": slew_share,
+    }
+
+
+def ota(steps):
+    """gbw, beta and slew of the first integrator from current steps into its virtual ground.
+
+    After the small step has settled, x1 ramps at j = 2 istep / C1 with the virtual ground held at
+    j / gbw. The charge that x1 has not yet taken sits on the summing node, so the ramp's lag behind
+    j t gives beta against the virtual ground's step. The largest step's ramp is the slew.
+    """
+    steps = sorted(steps, key=lambda row: abs(row["istep"]))
+    if len(steps) < 2:
+        raise FitError("a small and a large current step are needed")
+    small, large = steps[0], steps[-1]
+    rate = (small["x1t200"] - small["x1t120"]) / 80e-9
+    ground = small["vgt200"] - small["vgb"]
+    deficit = rate * 200e-9 - (small["x1t200"] - small["x1b"])
+    if rate <= 0 or ground <= 0 or deficit <= 0:
+        raise FitError("the small step gives no positive ramp, virtual-ground step or lag, so the ota has not settled")
+    gbw = rate / ground
+    beta = ground / deficit
+    if not 0 < beta <= 1:
+        raise FitError(f"the small step gives a feedback factor of {beta:.3g}")
+    # below one, the largest step slewed; near one it did not, and slew is then a lower bound
+    large_rate = (large["x1t200"] - large["x1t120"]) / 80e-9
+    demand = rate * large["istep"] / small["istep"]
+    return gbw, beta, abs(large_rate), abs(large_rate / demand), 2 * small["istep"] / rate
+
+
+def gmc(rows, swing, dc_gain_db):
+    """w2, cubic, rz and tzero from the x1 steps, leak from the gm-C's dc gain.
+
+    Each row is one x1 level held from an edge: y at 2 ns before it and 10, 100 and 190 ns after.
+    The ramp from 100 to 190 ns is the integration, with the leak of the dc gain taken out, and
+    the line back to the edge less y before it is the zero branch's jump.
+    """
+    gain = 10 ** (dc_gain_db / 20)
+    if gain <= 1:
+        raise FitError(f"gm-C dc gain of {dc_gain_db:.3g} dB")
+    if len(rows) < 3 or len({abs(row["x1"]) for row in rows}) < 2:
+        raise FitError("gm-C steps at two levels or more are needed")
+    level = np.array([row["x1"] for row in rows])
+    rate = np.array([(row["y190"] - row["y100"]) / 90e-9 for row in rows])
+    middle = np.array([(row["y190"] + row["y100"]) / 2 for row in rows])
+    w2, w2_cubic = np.linalg.lstsq(np.column_stack([level - middle / gain, level ** 3]), rate, rcond=None)[0]
+    if w2 <= 0:
+        raise FitError(f"the gm-C integrates with the wrong sign (w2 = {w2:.4g})")
+    cubic = w2_cubic / w2
+
+    jumps, settle = [], []
+    previous = 0.0
+    for row, slope in zip(rows, rate):
+        line_at_edge = row["y100"] - slope * 100e-9
+        step = line_at_edge - row["ybefore"]
+        deficit = line_at_edge + slope * 10e-9 - row["y10"]
+        drive = row["x1"] * (1 + cubic * row["x1"] ** 2) - previous * (1 + cubic * previous ** 2)
+        jumps.append((drive, step))
+        if step != 0 and 0 < deficit / step < 1:
+            settle.append(-10e-9 / math.log(deficit / step))
+        previous = row["x1"]
+    rz = sum(drive * step for drive, step in jumps) / sum(drive ** 2 for drive, _ in jumps)
+    if rz <= 0:
+        raise FitError(f"the zero branch steps with the wrong sign (rz = {rz:.4g})")
+    # a branch that has settled by the first sample is given the floor
+    tzero = float(np.median(settle)) if settle else ZERO_FLOOR
+
+    # The output's swing is read after 4 and 5 us of a held x1 and taken as the same both ways.
+    if swing["high"] <= 0 or abs(swing["high"] - swing["early"]) > SWING_CREEP * swing["high"]:
+        raise FitError(f"the gm-C's output did not settle at the end of its swing ({swing['early']:.4g}, "
+                       f"{swing['high']:.4g} V)")
+    # tanh of the same cubic term, so that the curve saturates instead of folding back outside the fit
+    knee = math.sqrt(-1 / (3 * cubic)) if cubic < 0 else LINEAR_KNEE
+    return {"w2": float(w2), "cubic": float(cubic), "knee": knee, "rz": float(rz), "tzero": max(tzero, ZERO_FLOOR),
+            "leak": float(w2 / gain), "ylimit": swing["high"]}
+
+
+def comparator(lines):
+    """Threshold: the input midway between the last two strobes whose bits differ.
+
+    Only the flip point is taken. The fit deck reads the latch's output high below it, the opposite
+    sense to the loop's, where a high bit follows a positive y (model_agreement's first strobe).
+    """
+    ramp = numbers(lines, "fit_comparator", ("vdd", "step", "first"))
+    if len(ramp) != 1:
+        raise FitError("expected one comparator record")
+    ramp = ramp[0]
+    strobes = numbers(lines, "fit_strobe", ("n", "q"))
+    if [row["n"] for row in strobes] != list(range(len(strobes))) or len(strobes) < 8:
+        raise FitError("the comparator strobes are not numbered 0, 1, 2 and on")
+    # the latch's first decisions follow its power-up state, not the input
+    high = [row["q"] > ramp["vdd"] / 2 for row in strobes]
+    if high[COMPARATOR_SKIP] == high[-1]:
+        raise FitError("the comparator's bit does not change over the ramp")
+    last = max(n for n in range(COMPARATOR_SKIP + 1, len(high)) if high[n] != high[n - 1])
+    return {"threshold": ramp["first"] + ramp["step"] * last}
+
+
+def noise_sigma(input_uvrms):
+    """Sigma of white noise held for a period whose share in the band is input_uvrms."""
+    if input_uvrms <= 0:
+        raise FitError("input-referred noise must be positive")
+    return 1e-6 * input_uvrms * math.sqrt(RATE / (2 * BAND))
+
+
+def fit(frontend_lines, gmc_lines, comparator_lines, gmc_loop_lines, noise_lines):
+    params = frontend(numbers(frontend_lines, "fit_dump", DUMP_KEYS), numbers(frontend_lines, "fit_step", STEP_KEYS))
+    swing = numbers(gmc_lines, "fit_gmc_swing", ("early", "high"))
+    if len(swing) != 1:
+        raise FitError("expected one gm-C swing record")
+    params.update(gmc(numbers(gmc_lines, "fit_gmc", GMC_KEYS), swing[0], printed(gmc_loop_lines, "dc_gain_db")))
+    params.update(comparator(comparator_lines))
+    noise = printed(noise_lines, "input_uvrms")
+    params["input_uvrms"] = noise
+    params["sigma"] = noise_sigma(noise)
+    params["full_scale"] = params["charge"] / (params["kin"] * PERIOD)
+    return params

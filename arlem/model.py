@@ -1,0 +1,320 @@
+"""Real-number model of the loop: block runs, fit, model runs and their figures.
+
+The benches model and model_agreement run this in $SIGNOFF_DIR, with the corner's models in
+$SIGNOFF_HEADER and its cells in $SIGNOFF_NETLIST. Each run makes its own block runs and its own
+model image, so nothing is shared between benches or corners.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from datetime import date
+from pathlib import Path
+
+import numpy as np
+
+from arlem import bitstream, fit, modulator, spectrum
+from arlem.report import MeasurementError, figure, single_record
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "model" / "arlem_model.sv"
+BLOCKS = {
+    "frontend": ROOT / "model" / "fit_frontend.sp",
+    "gmc": ROOT / "model" / "fit_gmc.sp",
+    "comparator": ROOT / "model" / "fit_comparator.sp",
+    "gmc_loop": ROOT / "benches" / "gmc_loop.sp",
+    "noise": ROOT / "benches" / "noise.sp",
+}
+MODULATOR = ROOT / "benches" / "modulator.sp"
+PERIODS = 65536
+SETTLE = 1024
+# the tone of make sine-typ: 9 cycles in 8192 periods
+CYCLES = 9 / 8192
+SEEDS = 8
+LEVEL_DBFS = -6.0
+AGREEMENT_SETTLE = 16
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+
+
+class RunError(MeasurementError):
+    """A simulation failed or printed an error."""
+
+
+def compose(template, header, netlist, out):
+    """The deck with the corner's header and netlist in place of its own cell includes."""
+    cells = {match.group(1).lower() for line in Path(netlist).read_text().splitlines()
+             if (match := SUBCKT.match(line))}
+    lines = Path(template).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            target = Path(match.group(1))
+            if target.parent.name == "cells" and target.stem.lower() in cells:
+                continue
+            text = (ROOT / target).read_text()
+            if "$ROOT" in text:
+                # d_cosim's image path, which ngspice would not expand
+                copy = Path(out).parent / target.name
+                copy.write_text(text.replace("$ROOT", str(ROOT)))
+                line = f".include {copy}"
+            else:
+                line = f".include {ROOT / target}"
+        body.append(line.replace("$ROOT", str(ROOT)))
+    Path(out).write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""]))
+    return Path(out)
+
+
+def ngspice(deck, log):
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=deck.parent)
+    lines = Path(log).read_text(errors="replace").splitlines()
+    errors = [line for line in lines if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise RunError(f"{deck.name}: ngspice exit {result.returncode}, " + (errors[0] if errors else "no error line"))
+    return lines
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise RunError(f"{missing} is not set; the model runs as a signoff command bench") from None
+
+
+def block_runs(folder, header, netlist):
+    logs = {}
+    for name, template in BLOCKS.items():
+        deck = compose(template, header, netlist, folder / f"{name}.sp")
+        logs[name] = ngspice(deck, folder / f"{name}.log")
+    return logs
+
+
+def fitted(folder, header, netlist):
+    logs = block_runs(folder, header, netlist)
+    params = fit.fit(logs["frontend"], logs["gmc"], logs["comparator"], logs["gmc_loop"], logs["noise"])
+    (folder / "params.txt").write_text("".join(f"{key} = {value!r}\n" for key, value in params.items()))
+    return params
+
+
+def build(folder):
+    image = folder / "obj" / "arlem_model"
+    command = ["verilator", "--binary", "--build-jobs", "1", "-O3", "--Mdir", str(folder / "obj"),
+               str(SOURCE), "-o", "arlem_model"]
+    with open(folder / "verilator.log", "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not image.exists():
+        raise RunError(f"verilator could not build the model, see {folder / 'verilator.log'}")
+    return image
+
+
+def steps(params):
+    """Steps per period: the ota's settling and the packets both take eight steps or more."""
+    count = 128
+    while params["beta"] * params["gbw"] * fit.PERIOD / count > 0.125 or fit.PERIOD / count > params["tau"] / 4:
+        count *= 2
+    return count
+
+
+MODEL_KEYS = ("kin", "err0", "err1", "err2", "err3", "charge", "sym1", "sym2", "sym3", "asym0", "asym1",
+              "asym2", "asym3", "tau", "span", "gbw", "slew", "beta", "w2", "knee", "rz", "tzero", "leak", "ylimit",
+              "threshold")
+
+
+def simulate(image, params, folder, *, periods, settle=SETTLE, seed=1, amplitude=0.0, cycles=CYCLES, dc=0.0,
+             sigma=None, x1=0.0, vc2=0.0, bit=0):
+    """Bits of one model run as +1 and -1."""
+    out = folder / f"bits_{seed}_{periods}.txt"
+    values = {key: params[key] for key in MODEL_KEYS}
+    values.update(ts=fit.PERIOD, steps=steps(params), periods=periods, settle=settle, seed=seed,
+                  amplitude=amplitude, cycles=cycles, dc=dc, x1=x1, vc2=vc2, bit=bit,
+                  sigma=params["sigma"] if sigma is None else sigma)
+    command = [str(image), *(f"+{key}={float(value)!r}" for key, value in values.items()), f"+out={out}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"model run failed: {result.stdout[-400:]}{result.stderr[-400:]}")
+    text = "".join(out.read_text().split())
+    if len(text) != periods or set(text) - {"0", "1"}:
+        raise RunError(f"model wrote {len(text)} bits, {periods} expected")
+    return np.frombuffer(text.encode(), dtype=np.uint8).astype(float) * 2 - 97
+
+
+def sndr(bits):
+    value, _ = spectrum.sndr_db(bits, fit.RATE, fit.BAND, tone=CYCLES * fit.RATE)
+    return value
+
+
+def sndr_at(image, params, folder, level_dbfs, seeds):
+    """SNDR of each seed's record, and the count of records stuck at one level, which carry no tone."""
+    amplitude = params["full_scale"] * 10 ** (level_dbfs / 20)
+    values, stuck = [], 0
+    for seed in seeds:
+        bits = simulate(image, params, folder, periods=PERIODS, seed=seed, amplitude=amplitude)
+        if np.all(bits == bits[0]):
+            stuck += 1
+        else:
+            values.append(sndr(bits))
+    if not values:
+        raise MeasurementError(f"every record at {level_dbfs} dBFS is stuck at one level")
+    return np.array(values), stuck
+
+
+def fit_figures(params):
+    return [
+        figure("full_scale_v", params["full_scale"]),
+        figure("fit_c1_pf", params["c1_pf"]),
+        figure("fit_ota_bandwidth_mhz", params["beta"] * params["gbw"] / (2 * math.pi * 1e6)),
+        figure("fit_ota_gm_us", 1e6 * params["gbw"] * params["c1_pf"] * 1e-12 / 2),
+        figure("fit_ota_slew_ua", 1e6 * params["slew"] * params["c1_pf"] * 1e-12 / 2),
+        figure("fit_ota_slew_share", params["slew_share"]),
+        figure("fit_dump_residual_uv", params["fit_residual_uv"]),
+        figure("fit_gmc_zero_ns", 1e9 * params["rz"] / params["w2"]),
+        figure("fit_comparator_threshold_mv", 1e3 * params["threshold"]),
+        figure("fit_input_noise_uvrms", params["input_uvrms"]),
+    ]
+
+
+def run_sndr():
+    folder, header, netlist = environment()
+    params = fitted(folder, header, netlist)
+    image = build(folder)
+    values, stuck = sndr_at(image, params, folder, LEVEL_DBFS, range(1, SEEDS + 1))
+    out = fit_figures(params) + [
+        figure("sndr_db", power_mean_db(values)),
+        figure("sndr_spread_db", float(np.std(values, ddof=1)) if len(values) > 1 else 0.0),
+        figure("sndr_lowest_db", float(values.min())),
+        figure("sndr_seeds", len(values)),
+        figure("sndr_stuck_seeds", stuck),
+    ]
+    quiet = simulate(image, params, folder, periods=PERIODS, seed=1, sigma=0.0,
+                     amplitude=params["full_scale"] * 10 ** (LEVEL_DBFS / 20))
+    if not np.all(quiet == quiet[0]):
+        out.append(figure("sndr_no_noise_db", sndr(quiet)))
+    return out
+
+
+LEVELS = (-80, -70, -60, -50, -40, -30, -20, -15, -10, -6.0, -3, -1, 0)
+CURVE_SEEDS = 4
+
+
+def power_mean_db(values):
+    """SNDR from the mean of the records' noise powers, so that one lucky record does not carry it."""
+    return -10 * math.log10(np.mean(10 ** (-np.asarray(values) / 10)))
+
+
+def spectrum_dbfs(bits):
+    """Windowed spectrum in dB against a full-scale sine, as the datasheet plots it."""
+    power = spectrum.power_spectrum(bits)
+    reference = (spectrum.window(len(bits)).sum() / 2) ** 2
+    frequency = np.arange(len(power)) * fit.RATE / len(bits)
+    return frequency, 10 * np.log10(np.maximum(power, 1e-30) / reference)
+
+
+def run_curve():
+    folder, header, netlist = environment()
+    params = fitted(folder, header, netlist)
+    image = build(folder)
+    rows = []
+    for level in LEVELS:
+        try:
+            values, stuck = sndr_at(image, params, folder, level, range(1, CURVE_SEEDS + 1))
+        except MeasurementError:
+            # past overload every record sticks, and the curve ends there
+            if level < LEVEL_DBFS:
+                raise
+            break
+        rows.append((level, power_mean_db(values), float(np.std(values, ddof=1)) if len(values) > 1 else 0.0,
+                     stuck))
+    with open(folder / "sndr_vs_level.csv", "w") as out:
+        out.write("level_dbfs,sndr_db,spread_db,stuck_seeds\n")
+        out.writelines(f"{level},{value:.3f},{spread:.3f},{stuck}\n" for level, value, spread, stuck in rows)
+    bits = simulate(image, params, folder, periods=PERIODS, seed=1,
+                    amplitude=params["full_scale"] * 10 ** (LEVEL_DBFS / 20))
+    frequency, dbfs = spectrum_dbfs(bits)
+    # every bin to 100 kHz, then every 16th
+    keep = np.r_[1:int(100e3 * len(bits) / fit.RATE), int(100e3 * len(bits) / fit.RATE):len(dbfs):16]
+    with open(folder / "spectrum.csv", "w") as out:
+        out.write("freq_hz,dbfs\n")
+        out.writelines(f"{frequency[k]:.2f},{dbfs[k]:.2f}\n" for k in keep)
+    peak = max(rows, key=lambda row: row[1])
+    return fit_figures(params) + [
+        figure("sndr_db", dict((row[0], row[1]) for row in rows)[LEVEL_DBFS]),
+        figure("highest_level_dbfs", rows[-1][0]),
+        figure("peak_sndr_db", peak[1]),
+        figure("peak_level_dbfs", peak[0]),
+    ]
+
+
+def start_state(lines):
+    return single_record(lines, "modulator_start", ("x1", "y", "bit"))
+
+
+def run_agreement():
+    folder, header, netlist = environment()
+    params = fitted(folder, header, netlist)
+    image = build(folder)
+    deck = compose(MODULATOR, header, netlist, folder / "modulator.sp")
+    lines = ngspice(deck, folder / "modulator.log")
+    voltages, window = modulator.read(lines)
+    if window["unknown"] != 0:
+        raise RunError("a d_cosim port carried an unknown value")
+    transistor = bitstream.levels(voltages, window["vdd"])
+    start = start_state(lines)
+    x1 = start["x1"]
+    vc2 = start["y"] - params["rz"] * params["knee"] * math.tanh(x1 / params["knee"])
+    bit = 1 if start["bit"] > window["vdd"] / 2 else 0
+    bits = simulate(image, params, folder, periods=AGREEMENT_SETTLE + len(transistor), settle=0, dc=window["vin"],
+                    sigma=0.0, x1=x1, vc2=vc2, bit=bit)[AGREEMENT_SETTLE:]
+    model_mean, transistor_mean = float(bits.mean()), float(transistor.mean())
+    return fit_figures(params) + [
+        figure("model_mean", model_mean),
+        figure("transistor_mean", transistor_mean),
+        figure("ideal_mean", window["vin"] / params["full_scale"]),
+        figure("mean_difference_pct", 100 * abs(model_mean - transistor_mean)),
+    ]
+
+
+def record(run, corner, out_dir, today):
+    """Copy a curve run's tables into the datasheet's records, headed by where they came from."""
+    run = Path(run)
+    source = (f"real-number model fitted at {corner} from extracted arlem_frontend with arlem_bias, arlem_gmc "
+              f"and arlem_comparator from their schematics")
+    header = f"# make target: model-curve\n# run folder: {run}\n# date: {today}\n# source: {source}\n"
+    targets = [("sndr_vs_level.csv", f"model_sndr_vs_level_{corner}.csv")]
+    if corner == "tt":
+        targets.append(("spectrum.csv", "model_spectrum_tt.csv"))
+    for name, target in targets:
+        text = (run / name).read_text()
+        if not text.startswith(("level_dbfs,", "freq_hz,")) or len(text.splitlines()) < 3:
+            raise MeasurementError(f"{run / name} is not a curve table")
+        Path(out_dir, target).write_text("# generated by make model-curve (arlem.model record)\n" + header + text)
+    return []
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("command", choices=("sndr", "agreement", "curve", "record"))
+    parser.add_argument("--run", help="record: the curve run's folder")
+    parser.add_argument("--corner", help="record: its corner")
+    parser.add_argument("--out", default="doc/records", help="record: the records folder")
+    args = parser.parse_args(argv)
+    if args.command == "record" and not (args.run and args.corner):
+        parser.error("record needs --run and --corner")
+    try:
+        if args.command == "record":
+            out = record(args.run, args.corner, args.out, date.today().isoformat())
+        else:
+            out = {"sndr": run_sndr, "agreement": run_agreement, "curve": run_curve}[args.command]()
+    except (OSError, MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    if out:
+        print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

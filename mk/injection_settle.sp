@@ -1,0 +1,84 @@
+charge that reaches the first integrator after the injection bench's window
+* The circuit and controls are those of benches/injection.sp. The window there ends at 600 ns.
+* Here the run goes on to 1000 ns with the input held. Once the ota has settled, x1 moves at a
+* constant rate (the input and the integrator's leak), so the change from 600 to 800 ns less the
+* change from 800 to 1000 ns is the dac charge that the window missed.
+
+.include cells/arlem_frontend.spice
+.param th=48.828125n tstart=100n tw0=60n tw1=600n
+.param vin=0 bit=0 single=0
+.param lset=118
+.param td1={tstart + (1-single)*2*th} td2={tstart + (1-single)*4*th} td3={tstart + (1-single)*6*th}
+.param vhi={vdd*bit} vlo={vdd*(1-bit)}
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+
+VDD vdd 0 {vdd}
+VREFP refp0 0 1.1
+RREFP refp0 refp 50
+VREFN refn0 0 0.3
+RREFN refn0 refn 50
+VCM cm0 0 0.7
+RCM cm0 cm 1k
+VIP ip0 0 PWL(0 0.7 10n 0.7 15n {0.7 + vin/2})
+VIN in0 0 PWL(0 0.7 10n 0.7 15n {0.7 - vin/2})
+RIP ip0 ip 100
+RIN in0 in 100
+XBIAS ibo ibg vdd 0 arlem_bias lset={lset}
+
+XFE ip in vgp vgn x1p x1n x1p x1n refp refn cm ibo c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 arlem_frontend
+XGMC x1p x1n x2p x2n cm ibg vdd 0 arlem_gmc
+XCMP x2p x2n 0 q qb vdd 0 arlem_comparator
+
+* controls: each unit charges until one half-slot before its dump, then dumps for two half-slots
+RC0 c0s c0 100
+RC1 c1s c1 100
+RC2 c2s c2 100
+RC3 c3s c3 100
+VC0 c0s 0 PWL(0 {vdd} {tstart-th} {vdd} {tstart-th+2n} 0)
+VC1 c1s 0 PWL(0 {vdd} {td1-th} {vdd} {td1-th+2n} 0)
+VC2 c2s 0 PWL(0 {vdd} {td2-th} {vdd} {td2-th+2n} 0)
+VC3 c3s 0 PWL(0 {vdd} {td3-th} {vdd} {td3-th+2n} 0)
+RP0 p0s p0 100
+RP1 p1s p1 100
+RP2 p2s p2 100
+RP3 p3s p3 100
+VP0 p0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vhi} {tstart+2*th} {vhi} {tstart+2*th+2n} 0)
+VP1 p1s 0 PWL(0 0 {td1} 0 {td1+2n} {vhi} {td1+2*th} {vhi} {td1+2*th+2n} 0)
+VP2 p2s 0 PWL(0 0 {td2} 0 {td2+2n} {vhi} {td2+2*th} {vhi} {td2+2*th+2n} 0)
+VP3 p3s 0 PWL(0 0 {td3} 0 {td3+2n} {vhi} {td3+2*th} {vhi} {td3+2*th+2n} 0)
+RN0 n0s n0 100
+RN1 n1s n1 100
+RN2 n2s n2 100
+RN3 n3s n3 100
+VN0 n0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vlo} {tstart+2*th} {vlo} {tstart+2*th+2n} 0)
+VN1 n1s 0 PWL(0 0 {td1} 0 {td1+2n} {vlo} {td1+2*th} {vlo} {td1+2*th+2n} 0)
+VN2 n2s 0 PWL(0 0 {td2} 0 {td2+2n} {vlo} {td2+2*th} {vlo} {td2+2*th+2n} 0)
+VN3 n3s 0 PWL(0 0 {td3} 0 {td3+2n} {vlo} {td3+2*th} {vlo} {td3+2*th+2n} 0)
+
+.ic v(x1p)=0.7 v(x1n)=0.7
+.control
+set num_threads=1
+save x1p x1n
+
+foreach single 0 1
+  foreach bit 0 1
+    foreach v -0.6 0.6
+      alterparam single = $single
+      alterparam bit = $bit
+      alterparam vin = $v
+      reset
+      tran 0.1n 1000n 0 0.25n
+      let x1 = v(x1p)-v(x1n)
+      meas tran x1start find x1 at=60n
+      meas tran x1end find x1 at=600n
+      meas tran x1mid find x1 at=800n
+      meas tran x1late find x1 at=1000n
+      let dx1 = x1end - x1start
+      let late = (x1mid - x1end) - (x1late - x1mid)
+      echo "settle single=$single bit=$bit vin=$v dx1=$&dx1 late=$&late"
+      destroy all
+    end
+  end
+end
+.endc
+.end

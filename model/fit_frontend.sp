@@ -1,0 +1,116 @@
+fit of the first integrator, its dac and its ota for the real-number model
+* One period of dac dumps with a fixed bit, open loop, from a held x1 (xstart) and a held input
+* (vin), as in the injection bench, and with no dump at all (nodac). Then a current step into the
+* virtual ground with the dac idle, small for gm and large for slew.
+
+.param th=48.828125n tstart=100n
+.param vin=0 bit=0 nodac=0 xstart=0 istep=0 tstep0=400n
+.param td1={tstart + 2*th} td2={tstart + 4*th} td3={tstart + 6*th}
+.param vhi={vdd*bit*(1-nodac)} vlo={vdd*(1-bit)*(1-nodac)}
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+
+VDD vdd 0 {vdd}
+VREFP refp0 0 1.1
+RREFP refp0 refp 50
+VREFN refn0 0 0.3
+RREFN refn0 refn 50
+VCM cm0 0 0.7
+RCM cm0 cm 1k
+VIP ip0 0 PWL(0 0.7 10n 0.7 15n {0.7 + vin/2})
+VIN in0 0 PWL(0 0.7 10n 0.7 15n {0.7 - vin/2})
+RIP ip0 ip 100
+RIN in0 in 100
+XBIAS ibo ibg vdd 0 arlem_bias
+
+XFE ip in vgp vgn x1p x1n x1p x1n refp refn cm ibo c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 arlem_frontend
+XGMC x1p x1n x2p x2n cm ibg vdd 0 arlem_gmc
+XCMP x2p x2n 0 q qb vdd 0 arlem_comparator
+
+* current step: istep into vgp and out of vgn
+ISTEP vgn vgp PWL(0 0 {tstep0} 0 {tstep0+1n} {istep})
+
+RC0 c0s c0 100
+RC1 c1s c1 100
+RC2 c2s c2 100
+RC3 c3s c3 100
+VC0 c0s 0 PWL(0 {vdd} {tstart-th} {vdd} {tstart-th+2n} 0)
+VC1 c1s 0 PWL(0 {vdd} {td1-th} {vdd} {td1-th+2n} 0)
+VC2 c2s 0 PWL(0 {vdd} {td2-th} {vdd} {td2-th+2n} 0)
+VC3 c3s 0 PWL(0 {vdd} {td3-th} {vdd} {td3-th+2n} 0)
+RP0 p0s p0 100
+RP1 p1s p1 100
+RP2 p2s p2 100
+RP3 p3s p3 100
+VP0 p0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vhi} {tstart+2*th} {vhi} {tstart+2*th+2n} 0)
+VP1 p1s 0 PWL(0 0 {td1} 0 {td1+2n} {vhi} {td1+2*th} {vhi} {td1+2*th+2n} 0)
+VP2 p2s 0 PWL(0 0 {td2} 0 {td2+2n} {vhi} {td2+2*th} {vhi} {td2+2*th+2n} 0)
+VP3 p3s 0 PWL(0 0 {td3} 0 {td3+2n} {vhi} {td3+2*th} {vhi} {td3+2*th+2n} 0)
+RN0 n0s n0 100
+RN1 n1s n1 100
+RN2 n2s n2 100
+RN3 n3s n3 100
+VN0 n0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vlo} {tstart+2*th} {vlo} {tstart+2*th+2n} 0)
+VN1 n1s 0 PWL(0 0 {td1} 0 {td1+2n} {vlo} {td1+2*th} {vlo} {td1+2*th+2n} 0)
+VN2 n2s 0 PWL(0 0 {td2} 0 {td2+2n} {vlo} {td2+2*th} {vlo} {td2+2*th+2n} 0)
+VN3 n3s 0 PWL(0 0 {td3} 0 {td3+2n} {vlo} {td3+2*th} {vlo} {td3+2*th+2n} 0)
+
+.ic v(x1p)={0.7 + xstart/2} v(x1n)={0.7 - xstart/2}
+.control
+set num_threads=1
+save x1p x1n vgp vgn
+
+* dac dumps over one period: the state sweep at zero input, the input sweep at zero state, and no
+* dump at all
+compose cvin   values 0 0 0 0 0 0 0 0 0 0 (-0.7) (-0.35) 0.35 0.7 (-0.7) (-0.35) 0.35 0.7 0 0 0 0 0
+compose cbit   values 0 0 0 0 0 1 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0 0
+compose cnodac values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
+compose cx     values (-0.6) (-0.3) 0 0.3 0.6 (-0.6) (-0.3) 0 0.3 0.6 0 0 0 0 0 0 0 0 (-0.6) (-0.3) 0 0.3 0.6
+let k = 0
+while k < length(cvin)
+  let v = cvin[k]
+  let b = cbit[k]
+  let o = cnodac[k]
+  let x = cx[k]
+  alterparam vin = $&v
+  alterparam bit = $&b
+  alterparam nodac = $&o
+  alterparam xstart = $&x
+  alterparam istep = 0
+  reset
+  tran 0.1n 600n 0 0.25n
+  let x1 = v(x1p)-v(x1n)
+  meas tran x1start find x1 at=60n
+  meas tran x1end find x1 at=600n
+  echo "fit_dump vin=$&v bit=$&b nodac=$&o x1start=$&x1start x1end=$&x1end"
+  destroy all
+  let k = k + 1
+end
+
+* current steps into the virtual ground with the dac idle, from 400 ns, after the last charge
+* switch edge
+alterparam vin = 0
+alterparam nodac = 1
+alterparam xstart = 0
+foreach amp 0.5e-6 5e-6 20e-6
+  alterparam istep = $amp
+  reset
+  tran 0.1n 610n 0 0.25n
+  let x1 = v(x1p)-v(x1n)
+  let vg = v(vgp)-v(vgn)
+  meas tran x1b find x1 at=395n
+  meas tran vgb find vg at=395n
+  meas tran x1t20 find x1 at=420n
+  meas tran vgt20 find vg at=420n
+  meas tran x1t40 find x1 at=440n
+  meas tran vgt40 find vg at=440n
+  meas tran x1t80 find x1 at=480n
+  meas tran vgt80 find vg at=480n
+  meas tran x1t120 find x1 at=520n
+  meas tran vgt120 find vg at=520n
+  meas tran x1t200 find x1 at=600n
+  meas tran vgt200 find vg at=600n
+  echo "fit_step istep=$amp x1b=$&x1b vgb=$&vgb x1t20=$&x1t20 vgt20=$&vgt20 x1t40=$&x1t40 vgt40=$&vgt40 x1t80=$&x1t80 vgt80=$&vgt80 x1t120=$&x1t120 vgt120=$&vgt120 x1t200=$&x1t200 vgt200=$&vgt200"
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,6 @@
+include = "limits.toml"
+name = "test"
+
+[[bench]]
+name = "loop"
+deck = "loop.sp"

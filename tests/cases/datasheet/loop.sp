@@ -1,0 +1,2 @@
+loop gain of a test amplifier
+.end

@@ -1,0 +1,181 @@
+import math
+
+import pytest
+
+from arlem import fit
+from arlem.report import MeasurementError
+
+TRUE = {
+    "kin": 6.6e5, "charge": 0.26, "err": (-400.0, 30.0, 0.0, -50.0), "sym": (2e-4, 1e-4, -3e-4),
+    "asym": (1e-4, -2e-4, 5e-5, 1e-4), "c1": 6e-12, "gbw": 8e7, "beta": 0.85, "slew": 3.5e6,
+    "w2": 1.5e6, "cubic": -0.1, "rz": 0.95, "tzero": 8e-9, "gain_db": 40.0, "threshold": -1.25e-4,
+    "noise_uv": 28.9,
+}
+
+
+def poly(coefficients, x, first=0):
+    return sum(c * x ** (k + first) for k, c in enumerate(coefficients))
+
+
+def dump_line(vin, bit, nodac, x1start, p, scale=1.0):
+    # x1end enters through the window's middle, so iterate to the fixed point
+    x1end = x1start
+    for _ in range(60):
+        middle = (x1start + x1end) / 2
+        change = (p["kin"] * vin + poly(p["err"], middle)) * fit.WINDOW
+        if not nodac:
+            sign = 1.0 if bit == 0 else -1.0
+            change += sign * (p["charge"] + poly(p["sym"], middle, 1)) + poly(p["asym"], middle)
+        x1end = x1start + scale * change
+    return f"fit_dump vin={vin} bit={bit} nodac={nodac} x1start={x1start!r} x1end={x1end!r}"
+
+
+def step_lines(p):
+    # the model's linear ota: x1 = j (t - tau (1 - exp(-t/tau))), vg = j / gbw (1 - exp(-t/tau))
+    tau = 1 / (p["beta"] * p["gbw"])
+    lines = []
+    for current in (0.5e-6, 5e-6, 20e-6):
+        rate = min(2 * current / p["c1"], p["slew"])
+        fields = [f"istep={current!r} x1b=0.001 vgb=-1e-5"]
+        for time_ns in fit.STEP_TIMES_NS:
+            t = time_ns * 1e-9
+            x1 = 0.001 + rate * (t - tau * (1 - math.exp(-t / tau)))
+            vg = -1e-5 + rate / p["gbw"] * (1 - math.exp(-t / tau))
+            fields.append(f"x1t{time_ns}={x1!r} vgt{time_ns}={vg!r}")
+        lines.append("fit_step " + " ".join(fields))
+    return lines
+
+
+def frontend_lines(p, scale=1.0):
+    lines = []
+    for bit in (0, 1):
+        for x in (-0.6, -0.3, 0.0, 0.3, 0.6):
+            lines.append(dump_line(0.0, bit, 0, x, p, scale))
+        for vin in (-0.7, -0.35, 0.35, 0.7):
+            lines.append(dump_line(vin, bit, 0, 0.0, p, scale))
+    for x in (-0.6, -0.3, 0.0, 0.3, 0.6):
+        lines.append(dump_line(0.0, 0, 1, x, p, scale))
+    return lines + step_lines(p)
+
+
+def gmc_lines(p):
+    gain = 10 ** (p["gain_db"] / 20)
+    leak = p["w2"] / gain
+    lines, y, previous = [], 0.0, 0.0
+    for x in (0.05, -0.05, 0.2, -0.2, 0.4, -0.4):
+        g = x * (1 + p["cubic"] * x * x)
+        # integrate the ramp with its leak in small steps
+        vc2 = y - p["rz"] * previous * (1 + p["cubic"] * previous ** 2)
+        samples, t, dt, branch = {}, 0.0, 1e-10, p["rz"] * previous * (1 + p["cubic"] * previous ** 2)
+        while t < 190e-9 + dt / 2:
+            branch += (p["rz"] * g - branch) * (1 - math.exp(-dt / p["tzero"]))
+            vc2 += (p["w2"] * g - leak * (vc2 + branch)) * dt
+            t += dt
+            for mark in (10e-9, 100e-9, 190e-9):
+                if abs(t - mark) < dt / 2:
+                    samples[mark] = vc2 + branch
+        lines.append(f"fit_gmc x1={x} ybefore={y!r} y10={samples[10e-9]!r} y100={samples[100e-9]!r} "
+                     f"y190={samples[190e-9]!r}")
+        y = samples[190e-9] + p["w2"] * g * 10e-9
+        previous = x
+    lines.append("fit_gmc_swing early=1.28 high=1.29")
+    return lines
+
+
+def comparator_lines(p):
+    # the fit deck reads the bit high below the threshold
+    lines = []
+    lines.append("fit_comparator vdd=1.8 step=125e-6 first=-4e-3")
+    for n in range(64):
+        high = -4e-3 + 125e-6 * (n + 0.5) < p["threshold"] and n > 0
+        lines.append(f"fit_strobe n={n} q={1.8 if high else 0.0}")
+    return lines
+
+
+def fitted(p, scale=1.0):
+    return fit.fit(frontend_lines(p, scale), gmc_lines(p), comparator_lines(p), [f"dc_gain_db = {p['gain_db']}"],
+                   [f"input_uvrms = {p['noise_uv']}"])
+
+
+def test_known_answer():
+    p = fitted(TRUE)
+    assert p["kin"] == pytest.approx(TRUE["kin"], rel=1e-6)
+    assert p["charge"] == pytest.approx(TRUE["charge"], rel=1e-6)
+    for k in range(4):
+        assert p[f"err{k}"] == pytest.approx(TRUE["err"][k], abs=1e-3)
+        assert p[f"asym{k}"] == pytest.approx(TRUE["asym"][k], abs=1e-8)
+    for k in range(1, 4):
+        assert p[f"sym{k}"] == pytest.approx(TRUE["sym"][k - 1], abs=1e-8)
+    # the step is read 200 ns after its edge, about nine of the model's time constants
+    assert p["gbw"] == pytest.approx(TRUE["gbw"], rel=1e-3)
+    assert p["beta"] == pytest.approx(TRUE["beta"], rel=1e-3)
+    assert p["slew"] == pytest.approx(TRUE["slew"], rel=1e-3)
+    assert p["c1_pf"] == pytest.approx(6.0, rel=1e-3)
+    assert p["w2"] == pytest.approx(TRUE["w2"], rel=2e-3)
+    assert p["cubic"] == pytest.approx(TRUE["cubic"], rel=2e-2)
+    assert p["rz"] == pytest.approx(TRUE["rz"], rel=2e-2)
+    assert p["tzero"] == pytest.approx(TRUE["tzero"], rel=5e-2)
+    assert p["leak"] == pytest.approx(TRUE["w2"] / 100, rel=2e-3)
+    assert p["knee"] == pytest.approx(math.sqrt(1 / (3 * 0.1)), rel=2e-2)
+    assert p["ylimit"] == 1.29
+    assert p["span"] == pytest.approx(0.6 + 0.13, abs=0.02)
+    assert p["threshold"] == pytest.approx(TRUE["threshold"], abs=1e-12)
+    assert p["full_scale"] == pytest.approx(0.26 / (6.6e5 * fit.PERIOD), rel=1e-6)
+    # 28.9 uV in 10 kHz of a 2.56 MHz rate is 28.9 uV times sqrt(128)
+    assert p["sigma"] == pytest.approx(28.9e-6 * math.sqrt(128), rel=1e-9)
+
+
+def test_twice_the_charge_and_input_rate_keep_full_scale():
+    doubled = dict(TRUE, kin=2 * TRUE["kin"], charge=2 * TRUE["charge"])
+    base, twice = fitted(TRUE), fitted(doubled)
+    assert twice["kin"] == pytest.approx(2 * base["kin"], rel=1e-6)
+    assert twice["charge"] == pytest.approx(2 * base["charge"], rel=1e-6)
+    assert twice["full_scale"] == pytest.approx(base["full_scale"], rel=1e-6)
+
+
+def test_half_the_capacitor_doubles_gm_per_volt_of_x1():
+    halved = dict(TRUE, c1=TRUE["c1"] / 2)
+    assert fitted(halved)["c1_pf"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_missing_records_fail():
+    lines = [line for line in frontend_lines(TRUE) if "nodac=1" not in line]
+    with pytest.raises(fit.FitError, match="no dump"):
+        fit.fit(lines, gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+    with pytest.raises(fit.FitError, match="input_uvrms"):
+        fit.fit(frontend_lines(TRUE), gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40"], [])
+    lines = [line for line in comparator_lines(TRUE) if not line.startswith("fit_comparator")]
+    with pytest.raises(fit.FitError, match="fit_comparator"):
+        fit.fit(frontend_lines(TRUE), gmc_lines(TRUE), lines, ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+    lines = [line for line in comparator_lines(TRUE) if not line.startswith("fit_strobe n=7 ")]
+    with pytest.raises(fit.FitError, match="numbered"):
+        fit.fit(frontend_lines(TRUE), gmc_lines(TRUE), lines, ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+    lines = [line.replace(" vgt200=", " vgt2000=") for line in frontend_lines(TRUE)]
+    with pytest.raises(fit.FitError, match="lacks vgt200"):
+        fit.fit(lines, gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+
+
+def test_garbled_records_fail():
+    lines = frontend_lines(TRUE)
+    lines[3] = lines[3].replace("x1end=", "x1end=nan")
+    with pytest.raises(MeasurementError):
+        fit.fit(lines, gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+    lines = frontend_lines(TRUE)
+    lines[0] = lines[0].replace("bit=0", "bit=")
+    with pytest.raises(MeasurementError):
+        fit.fit(lines, gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+    with pytest.raises(MeasurementError):
+        fit.fit(frontend_lines(TRUE), gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40", "dc_gain_db = 41"],
+                ["input_uvrms = 28.9"])
+
+
+def test_a_dac_that_adds_with_a_high_bit_is_refused():
+    reversed_dac = dict(TRUE, charge=-TRUE["charge"])
+    with pytest.raises(fit.FitError, match="positive"):
+        fitted(reversed_dac)
+
+
+def test_a_gm_c_output_still_moving_is_refused():
+    lines = [line.replace("early=1.28", "early=1.10") for line in gmc_lines(TRUE)]
+    with pytest.raises(fit.FitError, match="swing"):
+        fit.fit(frontend_lines(TRUE), lines, comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])

@@ -16,7 +16,7 @@ The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is
 
 ## Results
 
-The first integrator with its DAC (arlem_frontend) is drawn, and every figure marked extracted was simulated on its extracted netlist (capacitance only) with the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. Every block bench takes its bias from the IP's own arlem_bias cell. The table gives the figures of the clean-clone run of `.ci/run` (`signoff run` of both configurations, run folders build/signoff/arlem and build/signoff/arlem_frontend). The margin is the worst corner's distance to the limit as a share of the limit. No figure comes from a model yet.
+The first integrator with its DAC (arlem_frontend) is drawn, and every figure marked extracted was simulated on its extracted netlist (capacitance only) with the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. Every block bench takes its bias from the IP's own arlem_bias cell. The table gives the figures of the clean-clone run of `.ci/run` (`signoff run` of both configurations, run folders build/signoff/arlem and build/signoff/arlem_frontend). The margin is the worst corner's distance to the limit as a share of the limit. The rows marked model come from the real-number model, fitted at each corner from block runs of the extracted core.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
@@ -35,6 +35,11 @@ The first integrator with its DAC (arlem_frontend) is drawn, and every figure ma
 | bias_startup_fast, 1 us ramp (project row) | at most 10 us | 0.46 | 0.78 | 0.62 | 92 % | schematic |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus |
 | DRC, LVS, extraction of arlem_frontend | zero errors, match | pass | | | | layout |
+| model_sndr, -6 dBFS, noise included, eight seeds | at least 72 dB | 79.1 | 79.6 | 78.2 | 8.6 % | model |
+| model_sndr_stretch (gates nothing) | at least 78 dB | 79.1 | 79.6 | 78.2 | 0.3 % | model |
+| model_agreement, mean at +0.4 V over 256 periods | at most 1.5 % FS | 0 | 0.78 | 0 | 48 % | model and extracted core |
+| sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 3.207, 0.105 | | | | routed, OpenROAD |
+| sequencer_route | 0 violations | 0 | | | | routed, OpenROAD |
 
 The rows of the configuration of kind analog (signoff/arlem_frontend.toml) give the same OTA and injection figures, but they stand in signoff/pending, because their benches bias and load the core with arlem_bias, arlem_gmc and arlem_comparator, which are not drawn. The comparator decides a 1 mV input in 0.34 to 1.11 ns over the corners (no row, budget 30 ns).
 
@@ -74,6 +79,30 @@ The two runs below are from the schematic of the circuit before the DAC's invert
 
 At tt the transistors come within 0.7 dB of the designed loop. At ss_cold a third harmonic at -72.4 dBc takes 12.6 dB. The gm-C's compression was ruled out (a loop model with the gm-C's measured curve at ss_cold reads 85.4 dB), and the first integrator, whose virtual ground carries a cubic term in x1 about 4 times that at tt, is the likely source, not yet proven. The -6 dBFS peak at ss_cold (0.629 V) lies outside the injection sweep's +-0.6 V.
 
+### Real-number model
+
+model/arlem_model.sv is a real-number model of the loop in SystemVerilog, run in Verilator (model/README.md gives its equations and fit). At each corner the bench `model` runs the first integrator with its DAC, the gm-C stage, the comparator, the gm-C loop bench and the noise bench on the extracted core, fits the model's parameters from them, and runs 65536 periods at -6 dBFS of that corner's full scale with eight noise seeds. The figures below come from `signoff sim signoff/arlem.toml model --corner CORNER` on this machine (the CI run gives the same, its seeds and netlists being fixed).
+
+| model, -6 dBFS, 10 Hz to 10 kHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR with the input noise, mean noise power of eight seeds | 79.1 dB | 79.6 dB | 78.2 dB |
+| spread between seeds (one sigma), lowest seed | 0.59 dB, 77.8 dB | 0.53 dB, 78.7 dB | 0.60 dB, 77.4 dB |
+| SNDR without noise, one record | 84.3 dB | 82.9 dB | 81.0 dB |
+| input noise from the noise bench | 28.9 uV | 33.2 uV | 24.3 uV |
+| full scale, charge over kin Ts | 1.010 V | 1.229 V | 0.794 V |
+| OTA loop bandwidth (beta gbw / 2 pi), slew current | 11.0 MHz, 14.6 uA | 6.9 MHz, 19.5 uA | 14.1 MHz, 11.2 uA |
+| gm-C zero time (rz / w2) | 618 ns | 750 ns | 520 ns |
+
+The model's SNDR at tt stands beside the transistor run of `make sine-typ` on the same input (9 cycles in 8192 periods at -6 dBFS): 84.3 dB without noise against 83.8 dB, and 79.1 dB with the input noise against 79.8 dB, within 1 dB. That transistor run is of the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor. At ss_cold the model reads 82.9 dB without noise, where the same earlier transistor run read 71.9 dB from a third harmonic. The model's fit holds the first integrator's error against x1 over +-0.6 V at that corner, so either the circuit as it stands no longer has that harmonic or the model lacks its mechanism. It stays open in signoff/pending until a transistor run at ss_cold is made.
+
+The stretch row of 78 dB holds at ff_hot by 0.2 dB only, less than the spread between seeds. There the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
+
+The bench model_agreement runs the same fit, then the transistor modulator at +0.4 V from reset, and starts the model from the transistor run's x1, y and bit at the first strobe. Over the same 256 periods the means differ by 0, 0.78 and 0 % FS at tt, ss_cold and ff_hot (one bit in 256 is 0.78 %), against the 1.5 % of its row. These come from the block and transistor runs of `signoff sim signoff/arlem.toml model_agreement --corner CORNER`, fitted again with the gm-C deck as it stands after the change in the design failure note on the model stuck after reset. Before it, the model stuck at +1 from ff_hot's reset state.
+
+The planted fault gmc_zero_resistor_short shortens both zero resistors of the gm-C to a tenth (l=25 for l=250, a dropped digit). The fit reads the zero time as 65 ns instead of 618 ns at tt, and the model's SNDR falls to 44.6 dB over eight seeds (`signoff sim signoff/arlem.toml model --corner tt` on a patched copy). signoff runs it on model_sndr at every corner.
+
+`make model-curve` records the SNDR against input level at tt and at ff_hot, the corner with the lowest model_sndr, in doc/records (run folders build/model/curve-tt and build/model/curve-ff_hot, four seeds a level). At tt the SNDR rises dB for dB with the level from 6.7 dB at -80 dBFS, peaks at 80.2 dB at -3 dBFS, and falls to 69.8 dB at -1 dBFS and 44.8 dB at 0 dBFS, where the loop overloads. At ff_hot it peaks at 78.3 dB at -6 dBFS and reads 69.6 dB at -1 dBFS and 46.0 dB at 0 dBFS.
+
 ### Crossings and mismatch
 
 doc/crossings.md holds the runs at the crossings of the specification's ranges and the fixed-seed mismatch runs of the OTA loop and the injection sweep.
@@ -84,7 +113,7 @@ Run the modulator at typical. It takes about 10 minutes on one core and ends in 
 
     make sim-typ
 
-Run the tests, then both sign-off configurations side by side, then print the pending list:
+Run the tests, then both sign-off configurations side by side, then print the pending list and make the datasheet from that run into build/datasheet.md:
 
     make check
 
@@ -97,6 +126,11 @@ Run the tests, then both sign-off configurations side by side, then print the pe
 | make sine-typ | the whole modulator at tt with a -6 dBFS sine, 8192 periods after settling, outside CI |
 | make crossings, make block-mismatch | the block benches at the crossings of the ranges, and five mismatch samples of the OTA loop and the injection sweep, outside CI |
 | make blocks | the benches that have no row (comparator, a short d_cosim check of the sequencer) |
+| make model | the real-number model's bench at tt: block runs, fit, and the SNDR at -6 dBFS |
+| make model-curve | the model's SNDR against input level at tt and ff_hot and its spectrum at tt, into doc/records, outside CI |
+| make datasheet | doc/datasheet.md from the last sign-off run, the committed records in doc/records and the plots in doc/plots |
+| make plots | the datasheet's PNG plots from the records (needs matplotlib, outside CI) |
+| make -j3 records | the datasheet's records on the extracted core: charge against input, injection nonlinearity against the OTA's bias current at tt and ss_cold, and the OTA loop, outside CI |
 | make loop, make gmid | the loop coefficients and the gm/ID tables that the sizes come from |
 
 ## Tools
@@ -115,6 +149,10 @@ Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` 
 | startup (three ramps) | 12 s |
 | make layout, then DRC, LVS and extraction | 2 s, then 11, 2 and 2 s |
 | sequencer (Icarus) | 2 s |
+| model (block runs 2.8 min, Verilator build 11 s, nine records of 66560 periods) | 3.1 min |
+| model_agreement (the same fit, then 272 periods of the transistor modulator) | 11.3 min at tt |
+| fault gmc_zero_resistor_short (model at every corner) | 3.1 min |
+| flow (OpenROAD, sky130hd, both Liberty corners) | 1.5 min, once |
 | sine (make sine-typ, outside CI) | 3.1 h |
 
 ## Layout
@@ -127,7 +165,8 @@ Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` 
 | layout/ | the gdstk script that draws arlem_frontend from the kit's Magic device generators |
 | rtl/, tb/, mk/ | the slot sequencer, its d_cosim wrapper, its self-checking bench and the make rules |
 | benches/ | ngspice decks, one per bench |
-| arlem/ | Python: gm/ID tables, loop design, bitstream mean, charge fit, windowed FFT, summaries |
+| model/ | the real-number model, its fit decks and its description |
+| arlem/ | Python: gm/ID tables, loop design, bitstream mean, charge fit, windowed FFT, summaries, the model's fit and runs, the datasheet and its plots |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the DAC gain error, crossing runs and one note per design failure met |
+| doc/ | the datasheet with its plots and records, the design review, the DAC gain error, crossing runs and one note per design failure met |
 | tests/ | pytest for the measurement code, planted faults |

@@ -1,0 +1,47 @@
+# Real-number model
+
+arlem_model.sv is a real-number SystemVerilog model of the whole loop. It carries the records that are too long for transistors: 65536 periods at -6 dBFS for model_sndr, and the SNDR against input level. Its parameters are fitted at the corner being judged from block runs of the extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics. The bench `model` (a command bench, `python3 -m arlem.model sndr`) makes those runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits them with arlem/fit.py, builds the model with Verilator and runs it. Nothing is shared between benches or corners. The model also runs in Icarus Verilog 13 as it stands.
+
+## Equations
+
+Time advances in steps h of Ts/128 or less from each strobe. x1, vg and y are differential voltages.
+
+| block | equation per step |
+|---|---|
+| input | u = dc + A sin(2 pi f t) + n, with n white, held for a period, of sigma from the noise bench's input_uvrms |
+| summing node | drive = (kin u + err(x1)) h + dac, vg += beta (drive - dx1) |
+| ota | dx1 = slew tanh(gbw vg / slew) h |
+| dac | dac = sum over packets of share(h) (s (charge + sym(x1)) + asym(x1)) / 4, s = +1 for a low bit and -1 for a high one |
+| gm-C | g = knee tanh(x1 / knee), zero += (g - zero)(1 - exp(-h/tzero)), vc2 += (w2 g - leak y) h, y = vc2 + rz zero, clipped to +-ylimit |
+| comparator | at each strobe, bit = 1 when y > threshold |
+
+A packet of slot k starts (2k+1) Ts/8 after the strobe, lasts Ts/4 and decays with tau, the packet time constant (15 ns, the design value). share(h) is the part of its charge that falls in the step, and the last packet of a period runs on past the next strobe. err, sym and asym are cubic polynomials in x1, held at their value at the edge of the fitted span of x1 (about +-0.73 V) beyond it. The gm-C's curve is a tanh with the fitted cubic term, so it saturates instead of folding back outside the fitted +-0.4 V, and its output clips at the measured swing. Both matter after reset, when x1 reaches 1.1 V and y its swing before the first strobe. The summing-node equation conserves charge: what x1 has not yet taken sits on the virtual ground, and beta is C1 over the node's whole capacitance.
+
+## Fit
+
+| parameter | block run | how |
+|---|---|---|
+| kin, charge, sym, asym | fit_frontend.sp: one period of dumps with a fixed bit, from x1 held at -0.6 to +0.6 V at zero input, and from inputs of -0.7 to +0.7 V at zero x1 | least squares of the window's change of x1 against the input, the bit and the middle of x1 over the window |
+| err | the same deck with no dump, x1 held at -0.6 to +0.6 V | cubic of x1's drift against x1 |
+| gbw, beta, slew | the same deck, current steps of 0.5, 5 and 20 uA into the virtual ground after the last charge edge | gbw from x1's ramp over the virtual ground's step, beta from x1's lag behind the ramp, slew from the 20 uA ramp |
+| w2, knee, rz, tzero | fit_gmc.sp: x1 levels of +-0.05, +-0.2 and +-0.4 V | ramp 100 to 190 ns after each edge for w2 and the cubic term (knee = sqrt(-1 / (3 cubic))), jump at the edge, and its settling 10 ns after it |
+| ylimit | fit_gmc.sp: x1 held at 0.4 V for 5 us | y after 4 and 5 us, which must agree within 3 %, taken as the swing both ways |
+| leak | benches/gmc_loop.sp, dc_gain_db | w2 over the gm-C's dc gain |
+| threshold | fit_comparator.sp: input ramped from -4 to +4 mV over 64 strobes | input midway between the last two strobes whose bits differ, the first four strobes left out as the latch's power-up |
+| sigma | benches/noise.sp, input_uvrms | input_uvrms times sqrt(fs / (2 x 10 kHz)) |
+
+The open-loop injection sweep moves x1 along with its input. The dump runs therefore hold x1 and the input apart, and the fit takes an error that depends on x1 against x1, so the closed loop gets no input-correlated error that the circuit does not have. The input enters only through kin. Full scale at the corner is charge / (kin Ts).
+
+The comparator deck reads the latch's output high below the flip point, the opposite sense to the loop's, where the transistor modulator's first strobe gives a high bit for y = +1.32 V at tt. The reason has not been found. Only the flip point is taken, and an offset of that size (-0.13 to +3.3 mV over the corners) is shaped by both integrators.
+
+The bench prints the fitted parameters in the circuit's terms: C1, the OTA's transconductance, slew current and loop bandwidth (beta gbw / 2 pi), the gm-C's zero time (rz / w2), the comparator's threshold, the input noise and the dump fit's residual. fit_ota_slew_share is the 20 uA step's ramp over the ramp that a linear OTA would give, below one when the OTA slews. Near one, the slew is only a lower bound.
+
+## Benches
+
+| bench | what it prints |
+|---|---|
+| model | sndr_db at -6 dBFS of the corner's full scale (tone of 9 cycles in 8192 periods), 65536 periods after 1024 of settling, over eight noise seeds, from the mean of their noise powers, with sndr_spread_db, sndr_lowest_db and sndr_no_noise_db |
+| model_agreement | the model and the transistor modulator at +0.4 V from the same state at the first strobe after reset, the mean of the same 256 periods, mean_difference_pct |
+| model_curve | SNDR against input level, -80 to 0 dBFS, four seeds each, and the spectrum at -6 dBFS, for the datasheet (outside CI) |
+
+A record stuck at one level carries no tone, so it is counted in sndr_stuck_seeds and left out of the mean.
