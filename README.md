@@ -16,7 +16,7 @@ The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is
 
 ## Results
 
-The first integrator with its DAC (arlem_frontend) is drawn, and every figure marked extracted was simulated on its extracted netlist (capacitance only) with the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. Every block bench takes its bias from the IP's own arlem_bias cell. The table gives the figures of the clean-clone run of `.ci/run` (`signoff run` of both configurations, run folders build/signoff/arlem and build/signoff/arlem_frontend). The margin is the worst corner's distance to the limit as a share of the limit. The rows marked model come from the real-number model, fitted at each corner from block runs of the extracted core.
+The first integrator with its DAC (arlem_frontend) is drawn, and every figure marked extracted was simulated on its extracted netlist (capacitance only) with the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. Every block bench takes its bias from the IP's own arlem_bias cell. The table gives the figures of the clean-clone run of `.ci/run` (`signoff run` of both configurations, run folders build/signoff/arlem and build/signoff/arlem_frontend). The margin is the worst corner's distance to the limit as a share of the limit. The rows marked model come from the real-number model, fitted at each corner from block runs of the extracted core. doc/datasheet.md was made by `make datasheet` from the values of the same run.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and 
 
 ## CPU time
 
-Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` with an empty HOME took 28 minutes on 8 cores (153 CPU-minutes), with both configurations side by side. Most of it is the eight modulator runs (three corners and five mismatch samples) on the extracted core.
+Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` with an empty HOME took 37 minutes on 8 cores (178 CPU-minutes), with both configurations side by side, which is over the 30 minutes aimed at. Most of it is the eleven transistor modulator runs (three corners and five mismatch samples for the modulator rows, three more inside model_agreement) on the extracted core. The model benches and the model fault take about 55 CPU-minutes of it, and one more core ran a transistor sine run during that CI run.
 
 | bench | CPU time per corner |
 |---|---|
