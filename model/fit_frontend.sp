@@ -99,17 +99,10 @@ foreach amp 0.5e-6 5e-6 20e-6
   let vg = v(vgp)-v(vgn)
   meas tran x1b find x1 at=395n
   meas tran vgb find vg at=395n
-  meas tran x1t20 find x1 at=420n
-  meas tran vgt20 find vg at=420n
-  meas tran x1t40 find x1 at=440n
-  meas tran vgt40 find vg at=440n
-  meas tran x1t80 find x1 at=480n
-  meas tran vgt80 find vg at=480n
   meas tran x1t120 find x1 at=520n
-  meas tran vgt120 find vg at=520n
   meas tran x1t200 find x1 at=600n
   meas tran vgt200 find vg at=600n
-  echo "fit_step istep=$amp x1b=$&x1b vgb=$&vgb x1t20=$&x1t20 vgt20=$&vgt20 x1t40=$&x1t40 vgt40=$&vgt40 x1t80=$&x1t80 vgt80=$&vgt80 x1t120=$&x1t120 vgt120=$&vgt120 x1t200=$&x1t200 vgt200=$&vgt200"
+  echo "fit_step istep=$amp x1b=$&x1b vgb=$&vgb x1t120=$&x1t120 x1t200=$&x1t200 vgt200=$&vgt200"
   destroy all
 end
 .endc

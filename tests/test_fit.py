@@ -37,11 +37,12 @@ def step_lines(p):
     for current in (0.5e-6, 5e-6, 20e-6):
         rate = min(2 * current / p["c1"], p["slew"])
         fields = [f"istep={current!r} x1b=0.001 vgb=-1e-5"]
-        for time_ns in fit.STEP_TIMES_NS:
+        for time_ns in (120, 200):
             t = time_ns * 1e-9
             x1 = 0.001 + rate * (t - tau * (1 - math.exp(-t / tau)))
-            vg = -1e-5 + rate / p["gbw"] * (1 - math.exp(-t / tau))
-            fields.append(f"x1t{time_ns}={x1!r} vgt{time_ns}={vg!r}")
+            fields.append(f"x1t{time_ns}={x1!r}")
+        vg = -1e-5 + rate / p["gbw"] * (1 - math.exp(-200e-9 / tau))
+        fields.append(f"vgt200={vg!r}")
         lines.append("fit_step " + " ".join(fields))
     return lines
 
