@@ -181,10 +181,12 @@ def gmc(rows, swing, dc_gain_db):
 
 
 def comparator(lines):
-    """Threshold: the input midway between the last two strobes whose bits differ.
+    """Threshold: the input at the step that best splits the strobes' bits into two runs.
 
-    Only the flip point is taken. The fit deck reads the latch's output high below it, the opposite
-    sense to the loop's, where a high bit follows a positive y (model_agreement's first strobe).
+    The fit deck reads the latch's output high below the step, the opposite sense to the loop's,
+    where a high bit follows a positive y (model_agreement's first strobe), and a few strobes away
+    from the step decide against their input. Only the step is taken, and the count of strobes
+    that disagree with it is returned beside it.
     """
     ramp = numbers(lines, "fit_comparator", ("vdd", "step", "first"))
     if len(ramp) != 1:
@@ -194,11 +196,13 @@ def comparator(lines):
     if [row["n"] for row in strobes] != list(range(len(strobes))) or len(strobes) < 8:
         raise FitError("the comparator strobes are not numbered 0, 1, 2 and on")
     # the latch's first decisions follow its power-up state, not the input
-    high = [row["q"] > ramp["vdd"] / 2 for row in strobes]
-    if high[COMPARATOR_SKIP] == high[-1]:
+    high = np.array([row["q"] > ramp["vdd"] / 2 for row in strobes])[COMPARATOR_SKIP:]
+    if high.all() or not high.any():
         raise FitError("the comparator's bit does not change over the ramp")
-    last = max(n for n in range(COMPARATOR_SKIP + 1, len(high)) if high[n] != high[n - 1])
-    return {"threshold": ramp["first"] + ramp["step"] * last}
+    index = np.arange(len(high))
+    wrong = [(min(np.sum(high != (index < m)), np.sum(high != (index >= m))), m) for m in range(1, len(high))]
+    errors, step = min(wrong)
+    return {"threshold": ramp["first"] + ramp["step"] * (step + COMPARATOR_SKIP), "comparator_errors": int(errors)}
 
 
 def noise_sigma(input_uvrms):

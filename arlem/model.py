@@ -172,7 +172,9 @@ def fit_figures(params):
         figure("fit_ota_slew_share", params["slew_share"]),
         figure("fit_dump_residual_uv", params["fit_residual_uv"]),
         figure("fit_gmc_zero_ns", 1e9 * params["rz"] / params["w2"]),
+        figure("fit_gmc_swing_v", params["ylimit"]),
         figure("fit_comparator_threshold_mv", 1e3 * params["threshold"]),
+        figure("fit_comparator_wrong_strobes", params["comparator_errors"]),
         figure("fit_input_noise_uvrms", params["input_uvrms"]),
     ]
 

@@ -17,6 +17,10 @@ VCK ck0 0 PULSE(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})
 RCK ck0 ck 100
 XC cinpr cinnr ck q qb vdd 0 arlem_comparator
 
+* next stage: the sequencer's input cell, a minimum inverter
+XLN qn q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 .control
 set num_threads=1
 save q vdd

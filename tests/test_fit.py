@@ -180,3 +180,11 @@ def test_a_gm_c_output_still_moving_is_refused():
     lines = [line.replace("early=1.28", "early=1.10") for line in gmc_lines(TRUE)]
     with pytest.raises(fit.FitError, match="swing"):
         fit.fit(frontend_lines(TRUE), lines, comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+
+
+def test_a_stray_decision_does_not_move_the_threshold():
+    lines = comparator_lines(TRUE)
+    lines[-10] = lines[-10].replace("q=0.0", "q=1.8")
+    p = fit.fit(frontend_lines(TRUE), gmc_lines(TRUE), lines, ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+    assert p["threshold"] == pytest.approx(TRUE["threshold"], abs=1e-12)
+    assert p["comparator_errors"] == 1
