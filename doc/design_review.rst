@@ -169,7 +169,7 @@ bench, row or run that now shows it, and "status" says where the design stands o
        that stays schematic. The fit carries it into rz (0.10 for 0.96 at tt) and the loop loses its
        zero.
      - fault gmc_zero_resistor_short on model_sndr. One run at tt read 44.6 dB over eight seeds,
-       the fitted zero time 65 ns for 618 ns.
+       the fitted zero time 65 ns for 618 ns, and the CI run 43.1 to 47.1 dB. Caught.
    * - T7
      - With the 7-term Blackman-Harris window and 231 counted bins of 65536 points, one record's
        in-band noise spreads by about 0.5 dB (one sigma), so a single-seed test cannot hold 0.2 dB,
@@ -180,7 +180,7 @@ bench, row or run that now shows it, and "status" says where the design stands o
        model_sndr takes the mean noise power of eight seeds and prints their spread.
      - pytest of the spectrum code: the mean of 48 seeds of a sine with white noise within 0.2 dB of
        its known SNDR at four tone positions, and a second-order loop written in the test against
-       a fitted-sine reference within 0.05 dB. model prints sndr_spread_db (0.59 dB at tt). Met.
+       a fitted-sine reference within 0.05 dB. model prints sndr_spread_db (0.69 dB at tt). Met.
    * - M1
      - The injection sweep is open loop, so x1 follows the input, and an error fitted against the
        input would put an input-correlated error into the model's closed loop that the circuit does

@@ -35,8 +35,8 @@ The first integrator with its DAC (arlem_frontend) is drawn, and every figure ma
 | bias_startup_fast, 1 us ramp (project row) | at most 10 us | 0.46 | 0.78 | 0.62 | 92 % | schematic |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus |
 | DRC, LVS, extraction of arlem_frontend | zero errors, match | pass | | | | layout |
-| model_sndr, -6 dBFS, noise included, eight seeds | at least 72 dB | 79.1 | 79.6 | 78.2 | 8.6 % | model |
-| model_sndr_stretch (gates nothing) | at least 78 dB | 79.1 | 79.6 | 78.2 | 0.3 % | model |
+| model_sndr, -6 dBFS, noise included, eight seeds | at least 72 dB | 79.4 | 79.2 | 78.0 | 8.3 % | model |
+| model_sndr_stretch (gates nothing) | at least 78 dB | 79.4 | 79.2 | 78.0 | missed at ff_hot by 0.004 dB | model |
 | model_agreement, mean at +0.4 V over 256 periods | at most 1.5 % FS | 0 | 0.78 | 0 | 48 % | model and extracted core |
 | sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 3.207, 0.105 | | | | routed, OpenROAD |
 | sequencer_route | 0 violations | 0 | | | | routed, OpenROAD |
@@ -81,27 +81,27 @@ At tt the transistors come within 0.7 dB of the designed loop. At ss_cold a thir
 
 ### Real-number model
 
-model/arlem_model.sv is a real-number model of the loop in SystemVerilog, run in Verilator (model/README.md gives its equations and fit). At each corner the bench `model` runs the first integrator with its DAC, the gm-C stage, the comparator, the gm-C loop bench and the noise bench on the extracted core, fits the model's parameters from them, and runs 65536 periods at -6 dBFS of that corner's full scale with eight noise seeds. The figures below come from `signoff sim signoff/arlem.toml model --corner CORNER` on this machine (the CI run gives the same, its seeds and netlists being fixed).
+model/arlem_model.sv is a real-number model of the loop in SystemVerilog, run in Verilator (model/README.md gives its equations and fit). At each corner the bench `model` runs the first integrator with its DAC, the gm-C stage, the comparator, the gm-C loop bench and the noise bench on the extracted core, fits the model's parameters from them, and runs 65536 periods at -6 dBFS of that corner's full scale with eight noise seeds. The figures below come from the clean-clone CI run of the head commit (build/signoff/arlem/spec/model/CORNER). The comparator's fitted threshold moves the bitstream, so the figures moved by up to 0.43 dB when that fit changed, about the spread between seeds.
 
 | model, -6 dBFS, 10 Hz to 10 kHz | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR with the input noise, mean noise power of eight seeds | 79.1 dB | 79.6 dB | 78.2 dB |
-| spread between seeds (one sigma), lowest seed | 0.59 dB, 77.8 dB | 0.53 dB, 78.7 dB | 0.60 dB, 77.4 dB |
-| SNDR without noise, one record | 84.3 dB | 82.9 dB | 81.0 dB |
+| SNDR with the input noise, mean noise power of eight seeds | 79.4 dB | 79.2 dB | 78.0 dB |
+| spread between seeds (one sigma), lowest seed | 0.69 dB, 78.7 dB | 0.67 dB, 78.2 dB | 0.78 dB, 76.6 dB |
+| SNDR without noise, one record | 84.4 dB | 83.1 dB | 80.1 dB |
 | input noise from the noise bench | 28.9 uV | 33.2 uV | 24.3 uV |
 | full scale, charge over kin Ts | 1.010 V | 1.229 V | 0.794 V |
 | OTA loop bandwidth (beta gbw / 2 pi), slew current | 11.0 MHz, 14.6 uA | 6.9 MHz, 19.5 uA | 14.1 MHz, 11.2 uA |
 | gm-C zero time (rz / w2) | 618 ns | 750 ns | 520 ns |
 
-The model's SNDR at tt stands beside the transistor run of `make sine-typ` on the same input (9 cycles in 8192 periods at -6 dBFS): 84.3 dB without noise against 83.8 dB, and 79.1 dB with the input noise against 79.8 dB, within 1 dB. That transistor run is of the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor. At ss_cold the model reads 82.9 dB without noise, where the same earlier transistor run read 71.9 dB from a third harmonic. The model's fit holds the first integrator's error against x1 over +-0.6 V at that corner, so either the circuit as it stands no longer has that harmonic or the model lacks its mechanism. It stays open in signoff/pending until a transistor run at ss_cold is made.
+The model's SNDR at tt stands beside the transistor run of `make sine-typ` on the same input (9 cycles in 8192 periods at -6 dBFS): 84.4 dB without noise against 83.8 dB, and 79.4 dB with the input noise against 79.8 dB, within 1 dB. That transistor run is of the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor. At ss_cold the model reads 83.1 dB without noise, where the same earlier transistor run read 71.9 dB from a third harmonic. The model's fit holds the first integrator's error against x1 over +-0.6 V at that corner, so either the circuit as it stands no longer has that harmonic or the model lacks its mechanism. It stays open in signoff/pending until a transistor run at ss_cold is made.
 
-The stretch row of 78 dB holds at ff_hot by 0.2 dB only, less than the spread between seeds. There the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
+The stretch row of 78 dB is missed at ff_hot by 0.004 dB (77.996 dB), well inside the spread between seeds, and holds at tt and ss_cold. It gates nothing. There the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
 
 The bench model_agreement runs the same fit, then the transistor modulator at +0.4 V from reset, and starts the model from the transistor run's x1, y and bit at the first strobe. Over the same 256 periods the means differ by 0, 0.78 and 0 % FS at tt, ss_cold and ff_hot (one bit in 256 is 0.78 %), against the 1.5 % of its row. These come from the block and transistor runs of `signoff sim signoff/arlem.toml model_agreement --corner CORNER`, fitted again with the gm-C deck as it stands after the change in the design failure note on the model stuck after reset. Before it, the model stuck at +1 from ff_hot's reset state.
 
-The planted fault gmc_zero_resistor_short shortens both zero resistors of the gm-C to a tenth (l=25 for l=250, a dropped digit). The fit reads the zero time as 65 ns instead of 618 ns at tt, and the model's SNDR falls to 44.6 dB over eight seeds (`signoff sim signoff/arlem.toml model --corner tt` on a patched copy). signoff runs it on model_sndr at every corner.
+The planted fault gmc_zero_resistor_short shortens both zero resistors of the gm-C to a tenth (l=25 for l=250, a dropped digit). The fit reads the zero time as 65 ns instead of 618 ns at tt, and the model's SNDR falls to 44.6 dB over eight seeds (`signoff sim signoff/arlem.toml model --corner tt` on a patched copy). signoff runs it on model_sndr at every corner, where the CI run read 43.1 to 47.1 dB.
 
-`make model-curve` records the SNDR against input level at tt and at ff_hot, the corner with the lowest model_sndr, in doc/records (run folders build/model/curve-tt and build/model/curve-ff_hot, four seeds a level). At tt the SNDR rises dB for dB with the level from 6.7 dB at -80 dBFS, peaks at 80.2 dB at -3 dBFS, and falls to 69.8 dB at -1 dBFS and 44.8 dB at 0 dBFS, where the loop overloads. At ff_hot it peaks at 78.3 dB at -6 dBFS and reads 69.6 dB at -1 dBFS and 46.0 dB at 0 dBFS.
+`make model-curve` records the SNDR against input level at tt and at ff_hot, the corner with the lowest model_sndr, in doc/records (run folders build/model/curve-tt and build/model/curve-ff_hot, four seeds a level). At tt the SNDR rises dB for dB with the level from 6.8 dB at -80 dBFS, peaks at 80.8 dB at -3 dBFS, and falls to 69.7 dB at -1 dBFS and 44.8 dB at 0 dBFS, where the loop overloads. At ff_hot it peaks at 78.3 dB at -6 dBFS and reads 69.5 dB at -1 dBFS and 46.0 dB at 0 dBFS.
 
 ### Crossings and mismatch
 
@@ -139,7 +139,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and 
 
 ## CPU time
 
-Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` with an empty HOME took 37 minutes on 8 cores (178 CPU-minutes), with both configurations side by side, which is over the 30 minutes aimed at. Most of it is the eleven transistor modulator runs (three corners and five mismatch samples for the modulator rows, three more inside model_agreement) on the extracted core. The model benches and the model fault take about 55 CPU-minutes of it, and one more core ran a transistor sine run during that CI run.
+Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` with an empty HOME took 36 minutes on 8 cores (178 CPU-minutes in the first such run), with both configurations side by side, which is over the 30 minutes aimed at. Most of it is the eleven transistor modulator runs (three corners and five mismatch samples for the modulator rows, three more inside model_agreement) on the extracted core. The model benches and the model fault take about 55 CPU-minutes of it, and one more core ran a transistor sine run during that CI run.
 
 | bench | CPU time per corner |
 |---|---|

@@ -64,8 +64,8 @@ The values below come from the last sign-off run (build/signoff/arlem/spec/value
 | common-mode feedback loop of the gm-C second integrator | gmc_cm_phase_margin | at least 45 deg | 117.6 | 116.8 | 117.6 | 159 % | met | schematic |
 | time after the supply ramp ends (100 us and 1 ms ramps) until the bias current is within 5% of a final value that is the designed one and the start-up branch has released | bias_startup | at most 10 us | 0 | 0 | 0 | 100 % | met | schematic |
 | input-referred, 10 Hz to 10 kHz, from .noise with the DAC held plus the DAC's kT/C term, an estimate | input_noise | at most 30 uV rms | 28.9 |  |  | 4 % | met | extracted core |
-| model SNDR at -6 dBFS in 10 kHz with that corner's fitted parameters, noise included | model_sndr | at least 72 dB | 79.1 | 79.6 | 78.2 | 9 % | met | model |
-| stretch target for the model SNDR | model_sndr_stretch | at least 78 dB | 79.1 | 79.6 | 78.2 | 0 % | stretch, met | model |
+| model SNDR at -6 dBFS in 10 kHz with that corner's fitted parameters, noise included | model_sndr | at least 72 dB | 79.4 | 79.2 | 78.0 | 8 % | met | model |
+| stretch target for the model SNDR | model_sndr_stretch | at least 78 dB | 79.4 | 79.2 | 78.0 | -0 % | stretch, not met | model |
 | bitstream mean of the model against the transistors, same input and corner | model_agreement | at most 1.5 % FS | 0 | 0.781 | 0 | 48 % | met | model |
 | self-checking bench of the slot sequencer | sequencer_bench | at most 0 count | 0 |  |  |  | met | RTL in Icarus |
 | outputs still unknown after reset in Icarus | sequencer_reset | at most 0 count | 0 |  |  |  | met | RTL in Icarus |
@@ -95,7 +95,7 @@ Model. `make model-curve` on 2026-12-22, run folder build/model/curve-tt/spec/mo
 
 Model. `make model-curve` on 2026-12-22, run folder build/model/curve-ff_hot/spec/model_curve/ff_hot; `make model-curve` on 2026-12-22, run folder build/model/curve-tt/spec/model_curve/tt. Source: real-number model fitted at ff_hot from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics; real-number model fitted at tt from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics.
 
-At -6 dBFS the model gives 78.3 dB at ff_hot, 79.2 dB at tt.
+At -6 dBFS the model gives 78.3 dB at ff_hot, 79.7 dB at tt.
 
 ### Charge per period against input, four slots and one, tt
 
@@ -169,7 +169,8 @@ The items below stand in signoff/pending, each with its reason. A row of a confi
 | item | reason |
 |---|---|
 | transistor_sndr | make sine-typ gave 79.8 dB at tt with the thermal noise estimate added (83.8 dB without), over the 72 dB target, but on the schematic of the circuit before the DAC's inverted unit, the drawn core and the 25 kOhm Miller zero resistor; a run takes 3.1 CPU-hours and has not been repeated on the circuit as it stands |
-| transistor_sndr_ss_cold | the same run at ss_cold gave 71.9 dB without noise (71.5 dB with it), 12.6 dB below the designed loop, from a third harmonic at -72.4 dBc, on the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor; the model fitted at ss_cold on the circuit as it stands reads 82.9 dB without noise, so either the harmonic is gone or the model lacks its mechanism, and no transistor run at ss_cold (about 4 CPU-hours) has been made on the circuit as it stands |
+| transistor_sndr_ss_cold | the same run at ss_cold gave 71.9 dB without noise (71.5 dB with it), 12.6 dB below the designed loop, from a third harmonic at -72.4 dBc, on the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor; the model fitted at ss_cold on the circuit as it stands reads 83.1 dB without noise, so either the harmonic is gone or the model lacks its mechanism, and no transistor run at ss_cold (about 4 CPU-hours) has been made on the circuit as it stands |
+| comparator_ramp_decisions | the model's comparator fit deck (input ramped from -4 to +4 mV over 64 strobes, from 10 kOhm and 2.5 pF, output loaded by the sequencer's input cell) reads the latch high below the step and 5, 21 and 1 of 60 strobes against their input at tt, ss_cold and ff_hot (clean-clone CI run), while the comparator bench decides +-1 mV the right way at every corner and the loop's first strobe gives a high bit for positive y; the cause is not found, and the model takes only the step |
 | crossing_ota_cm_phase_margin | the OTA's common-mode loop keeps 39.0 deg (extracted) at ss, -40 C, 1.62 V with res and cap low, under the 45 deg of its row; the locked corners keep 57.9 deg or more, and the repairs tried so far cost common-mode gain or injection linearity (design failure note on the OTA loops at ss_cold with passives low) |
 | arlem_frontend:spec:ota_phase_margin | met at every corner with arlem_frontend extracted (83.0, 78.3 and 77.9 deg at tt, ss_cold and ff_hot); the bench biases and loads the core with arlem_bias, arlem_gmc and arlem_comparator as in the modulator, and those are not drawn, so a configuration of kind analog cannot judge the row as extracted |
 | arlem_frontend:spec:injection_nonlinearity | met at every corner with arlem_frontend extracted (0.013, 0.019 and 0.062 % at tt, ss_cold and ff_hot); the bench's arlem_bias, arlem_gmc and arlem_comparator are not drawn, so a configuration of kind analog cannot judge the row as extracted |

@@ -32,7 +32,7 @@ A packet of slot k starts (2k+1) Ts/8 after the strobe, lasts Ts/4 and decays wi
 
 The open-loop injection sweep moves x1 along with its input. The dump runs therefore hold x1 and the input apart, and the fit takes an error that depends on x1 against x1, so the closed loop gets no input-correlated error that the circuit does not have. The input enters only through kin. Full scale at the corner is charge / (kin Ts).
 
-The comparator deck reads the latch's output high below the step, the opposite sense to the loop's, where the transistor modulator's first strobe gives a high bit for y = +1.32 V at tt, and some of its strobes decide against their input (fit_comparator_wrong_strobes: 3 of 60 at tt, and 26 of 60 at ss_cold in a run before its output was loaded). The cause has not been found and stands in signoff/pending. The fit takes only the step that best splits the bits into two runs, and an offset of a few mV is shaped by both integrators.
+The comparator deck reads the latch's output high below the step, the opposite sense to the loop's, where the transistor modulator's first strobe gives a high bit for y = +1.32 V at tt, and some of its strobes decide against their input (fit_comparator_wrong_strobes: 5, 21 and 1 of 60 at tt, ss_cold and ff_hot). The cause has not been found and stands in signoff/pending. The fit takes only the step that best splits the bits into two runs, and an offset of a few mV is shaped by both integrators.
 
 The bench prints the fitted parameters in the circuit's terms: C1, the OTA's transconductance, slew current and loop bandwidth (beta gbw / 2 pi), the gm-C's zero time (rz / w2), the comparator's threshold, the input noise and the dump fit's residual. fit_ota_slew_share is the 20 uA step's ramp over the ramp that a linear OTA would give, below one when the OTA slews. Near one, the slew is only a lower bound.
 
