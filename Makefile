@@ -3,7 +3,8 @@ SHELL := /bin/bash
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/arlem.toml
-FRONTEND_CONFIG := signoff/arlem_frontend.toml
+# every configuration in signoff/ other than the modulator's
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_low ff_hot_low ss_cold_passives_low ff_hot_passives_high
@@ -59,17 +60,21 @@ block-mismatch: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The two configurations run side by side. Each log is printed whole once both have ended, and
-# the target fails if either verdict is a failure. The datasheet is then made from that run into
-# build/, which shows that it can be, and leaves the committed one alone.
+# The modulator's configuration runs beside the others, which run one after another. Each log is
+# printed whole once all have ended, and the target fails if any verdict is a failure. The datasheet
+# is then made from that run into build/, which shows that it can be, and leaves the committed one
+# alone.
 check: test rtl blocks layout
 	@mkdir -p build
 	$(SIGNOFF) run $(CONFIG) > build/signoff-arlem.log 2>&1 & modulator=$$!; \
-	$(SIGNOFF) run $(FRONTEND_CONFIG) > build/signoff-arlem_frontend.log 2>&1; frontend=$$?; \
-	wait $$modulator; modulator=$$?; \
-	cat build/signoff-arlem.log; cat build/signoff-arlem_frontend.log; \
+	status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+		$(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$modulator || status=1; \
+	for config in $(CONFIG) $(BLOCK_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$modulator -eq 0 && test $$frontend -eq 0
+	test $$status -eq 0
 	$(MAKE) -s datasheet DATASHEET=build/datasheet.md
 
 gmid:

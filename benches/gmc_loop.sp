@@ -1,4 +1,5 @@
 gmc_loop: gm-C second integrator, common-mode loop gain and differential figures
+.include cells/arlem_gmc.spice
 
 .param vcm_level=0.7 rsource=10k
 

@@ -4,9 +4,9 @@ injection linearity of the first integrator with its dac
 * the window is read as the change of x1 and judged against a line by arlem.injection.
 
 .include cells/arlem_frontend.spice
+.include cells/arlem_gmc.spice
 .param th=48.828125n tstart=100n tw0=60n tw1=600n
 .param vin=0 bit=0 single=0
-.param lset=118
 .param td1={tstart + (1-single)*2*th} td2={tstart + (1-single)*4*th} td3={tstart + (1-single)*6*th}
 .param vhi={vdd*bit} vlo={vdd*(1-bit)}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
@@ -22,7 +22,7 @@ VIP ip0 0 PWL(0 0.7 10n 0.7 15n {0.7 + vin/2})
 VIN in0 0 PWL(0 0.7 10n 0.7 15n {0.7 - vin/2})
 RIP ip0 ip 100
 RIN in0 in 100
-XBIAS ibo ibg vdd 0 arlem_bias lset={lset}
+XBIAS ibo ibg vdd 0 arlem_bias
 
 XFE ip in vgp vgn x1p x1n x1p x1n refp refn cm ibo c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 arlem_frontend
 XGMC x1p x1n x2p x2n cm ibg vdd 0 arlem_gmc

@@ -3,6 +3,7 @@ modulator on transistors at a differential dc input, +0.4 V unless vin_dc is giv
 * arlem.modulator against Vin Ts / (8 Cu Vref R1) from replicas of R1, Cu and C1 in this deck.
 
 .include cells/arlem_frontend.spice
+.include cells/arlem_gmc.spice
 .include cells/arlem.spice
 .include benches/sequencer_cosim.inc
 .param ts=390.625n tslot={ts/4} edge=2n trst=1u

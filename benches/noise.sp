@@ -1,5 +1,6 @@
 in-band input noise of the first integrator with the dac held
 .include cells/arlem_frontend.spice
+.include cells/arlem_gmc.spice
 
 * An estimate: .noise with every dac switch open, then the dac's kT/C term added. The ota's share
 * (all that is not R1) is scaled by 1 + Vfs/Vref, because an ota error reaches the input once

@@ -1,5 +1,6 @@
 ota loop gain in the first integrator
 .include cells/arlem_frontend.spice
+.include cells/arlem_gmc.spice
 
 * Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2), so the ota's output
 * impedance against the C1 path does not bias the result.

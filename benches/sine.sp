@@ -6,6 +6,7 @@ modulator on transistors with a -6 dBFS sine
 * x1, x2 and the virtual ground.
 
 .include cells/arlem_frontend.spice
+.include cells/arlem_gmc.spice
 .include cells/arlem.spice
 .include benches/sequencer_cosim.inc
 .param ts=390.625n tslot={ts/4} edge=2n trst=1u

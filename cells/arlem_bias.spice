@@ -1,8 +1,5 @@
 * arlem_bias: constant-gm bias with start-up
-
-* lset: length of the reference resistor in um. 118 is the design value; a bench that sweeps the
-* bias current (the datasheet's injection-against-bias curve) sets another value on the instance.
-.subckt arlem_bias IB_OTA IB_GMC VDD VSS lset=118
+.subckt arlem_bias IB_OTA IB_GMC VDD VSS
 
 * pmos pair
 * The pair runs in moderate inversion because pfet_01v8_lvt reaches its weak-inversion gm/ID of 27
@@ -20,7 +17,7 @@ XMP2F sense pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8
 XMP2G sense pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP2H sense pgate degen degen sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 118 kOhm for 1 uA, n UT ln 8 = 118 mV at 27 C
-XR VDD degen VSS sky130_fd_pr__res_high_po w=0.35 l={lset}
+XR VDD degen VSS sky130_fd_pr__res_high_po w=0.35 l=118
 
 * nmos mirror with self-biased cascode
 * 250 kOhm, lifts the sense node 0.2 to 0.3 V above the cascode gate for the start-up detector
@@ -59,6 +56,6 @@ XMND kick sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 
 * 12 uA/um at 0.9 V, pulls pgate down while kick is high
 XMSU pgate kick probe VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * carries the injector's current; same size as XR so that one replica reads both
-XRSU probe VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lset}
+XRSU probe VSS VSS sky130_fd_pr__res_high_po w=0.35 l=118
 
 .ends arlem_bias

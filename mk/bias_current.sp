@@ -4,6 +4,8 @@ bias currents of arlem_bias into the first integrator and the gm-C stage
 * start-up branch undecided. Both currents flow into the bias cell, so they are printed negated.
 
 .include cells/arlem_frontend.spice
+.include cells/arlem_gmc.spice
+.include build/records/arlem_bias_trim.spice
 .param lset=118
 
 VSUPPLY supply 0 PWL(0 0 10u 0 20u {vdd})
@@ -19,7 +21,7 @@ RIP ip0 ip 100
 VIN in0 0 0.7
 RIN in0 in 100
 
-XBIAS ibo0 ibg0 vdd 0 arlem_bias lset={lset}
+XBIAS ibo0 ibg0 vdd 0 arlem_bias_trim lset={lset}
 VIBO ibo0 ibo 0
 VIBG ibg0 ibg 0
 

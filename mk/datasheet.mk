@@ -18,6 +18,24 @@ SETTLE_RUNS    := $(call runs_of,settle)
 
 .PHONY: datasheet plots records records-injection records-bias records-ota
 
+# The sweep runs a schematic copy of arlem_bias whose reference resistor (XR and its replica XRSU)
+# takes the length lset, and the injection bench with that copy in place of the cell. Both are
+# made here from the product's own files, so that the cell itself takes no parameter.
+TRIM_BIAS := build/records/arlem_bias_trim.spice
+TRIM_INJECTION := build/records/injection_trim.sp
+
+$(TRIM_BIAS): cells/arlem_bias.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt arlem_bias \(.*\)$$/.subckt arlem_bias_trim \1 lset=118/' \
+		-e '/^XR \|^XRSU /s/ l=118$$/ l={lset}/' -e 's/^\.ends arlem_bias$$/.ends arlem_bias_trim/' $< > $@
+	test $$(grep -c 'l={lset}$$' $@) -eq 2 && grep -q '^\.ends arlem_bias_trim$$' $@
+
+$(TRIM_INJECTION): benches/injection.sp
+	@mkdir -p $(@D)
+	sed -e 's/^\(XBIAS .*\) arlem_bias$$/\1 arlem_bias_trim lset={lset}/' \
+		-e 's|^\.include cells/arlem_gmc.spice$$|&\n.include $(TRIM_BIAS)\n.param lset=118|' $< > $@
+	grep -q 'arlem_bias_trim lset={lset}$$' $@ && grep -q '^\.include $(TRIM_BIAS)$$' $@
+
 # The plots are not remade here, so that the sheet needs no matplotlib. A plot made from other
 # records than those committed fails the sheet.
 datasheet:
@@ -30,19 +48,19 @@ plots:
 records: records-injection records-bias records-ota
 
 # Every run leaves an ok file, so that an interrupted sweep resumes where it stopped.
-$(RECORDS_RUNS)/injection/%/ok:
+$(RECORDS_RUNS)/injection/%/ok: $(TRIM_BIAS) $(TRIM_INJECTION)
 	rm -rf $(@D) && mkdir -p $(dir $(@D))
 	$(SIGNOFF) sim $(RECORDS_CONFIG) injection --corner $(firstword $(subst -, ,$*)) \
 		--at lset=$(lastword $(subst -, ,$*)) --out $(@D) > $(@D).log 2>&1 || (cat $(@D).log; exit 1)
 	touch $@
 
-$(RECORDS_RUNS)/bias/%/ok:
+$(RECORDS_RUNS)/bias/%/ok: $(TRIM_BIAS) $(TRIM_INJECTION)
 	rm -rf $(@D) && mkdir -p $(dir $(@D))
 	$(SIGNOFF) sim $(RECORDS_CONFIG) bias_current --corner $(firstword $(subst -, ,$*)) \
 		--at lset=$(lastword $(subst -, ,$*)) --out $(@D) > $(@D).log 2>&1 || (cat $(@D).log; exit 1)
 	touch $@
 
-$(RECORDS_RUNS)/settle/%/ok:
+$(RECORDS_RUNS)/settle/%/ok: $(TRIM_BIAS) $(TRIM_INJECTION)
 	rm -rf $(@D) && mkdir -p $(dir $(@D))
 	$(SIGNOFF) sim $(RECORDS_CONFIG) injection_settle --corner $(firstword $(subst -, ,$*)) \
 		--at lset=$(lastword $(subst -, ,$*)) --out $(@D) > $(@D).log 2>&1 || (cat $(@D).log; exit 1)

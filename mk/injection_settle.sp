@@ -5,6 +5,8 @@ charge that reaches the first integrator after the injection bench's window
 * change from 800 to 1000 ns is the dac charge that the window missed.
 
 .include cells/arlem_frontend.spice
+.include cells/arlem_gmc.spice
+.include build/records/arlem_bias_trim.spice
 .param th=48.828125n tstart=100n tw0=60n tw1=600n
 .param vin=0 bit=0 single=0
 .param lset=118
@@ -23,7 +25,7 @@ VIP ip0 0 PWL(0 0.7 10n 0.7 15n {0.7 + vin/2})
 VIN in0 0 PWL(0 0.7 10n 0.7 15n {0.7 - vin/2})
 RIP ip0 ip 100
 RIN in0 in 100
-XBIAS ibo ibg vdd 0 arlem_bias lset={lset}
+XBIAS ibo ibg vdd 0 arlem_bias_trim lset={lset}
 
 XFE ip in vgp vgn x1p x1n x1p x1n refp refn cm ibo c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 arlem_frontend
 XGMC x1p x1n x2p x2n cm ibg vdd 0 arlem_gmc

@@ -1,4 +1,5 @@
 fit of the first integrator, its dac and its ota for the real-number model
+.include cells/arlem_gmc.spice
 * One period of dac dumps with a fixed bit, open loop, from a held x1 (xstart) and a held input
 * (vin), as in the injection bench, and with no dump at all (nodac). Then a current step into the
 * virtual ground with the dac idle, small for gm and large for slew.

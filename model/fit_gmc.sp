@@ -1,4 +1,5 @@
 fit of the gm-C second integrator for the real-number model
+.include cells/arlem_gmc.spice
 * The gm-C is driven from ideal x1 levels that alternate in sign, so its output stays near the
 * middle while the jump across each step (the zero) and the ramp after it (the integration) are
 * read.

@@ -7,7 +7,7 @@ import pytest
 
 from arlem.datasheet import (RECORD_COLUMNS, DatasheetError, crossing_text, curves_section, loop_crossing, main,
                              margin, png_text, read_configuration, read_pending, read_record, read_values,
-                             late_charge, settled_down_to, spec_table, unit_state)
+                             late_charge, record_header, settled_down_to, spec_table, unit_state)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 
@@ -141,3 +141,14 @@ def test_record_takes_free_text_and_further_columns_but_needs_its_own():
     assert data["sndr_db"] == [40.1, 80.2] and data["spread_db"] == [0.5, 0.4]
     with pytest.raises(DatasheetError, match="expected freq_hz,dbfs"):
         read_record(CASES / "model_sndr_vs_level_tt.csv", RECORD_COLUMNS["model_spectrum"])
+
+
+def test_record_names_run_folders_inside_the_project(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build/work/run").mkdir(parents=True)
+    log = tmp_path / "build/work/run/run.log"
+    log.write_text("")
+    header = record_header("records-ota", [tmp_path / "build/work/run"], "schematic", [log])
+    assert "# run folder: build/work/run" in header
+    with pytest.raises(DatasheetError, match="outside the project"):
+        record_header("records-ota", [tmp_path.parent], "schematic", [log])
