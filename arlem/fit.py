@@ -3,11 +3,12 @@
 The dump runs of model/fit_frontend.sp hold one period of dac packets with a fixed bit from a held
 x1 and input. Each window of WINDOW seconds is read as
 
-    dx1 = kin vin WINDOW + err(xm) WINDOW + s (charge + sym(xm)) + asym(xm)
+    dx1 = (kin vin + kin2 vin^2 + kin3 vin^3) WINDOW + err(xm) WINDOW + s (charge + sym(xm)) + asym(xm)
 
 with s = +1 for a low bit and -1 for a high one, and xm the middle of x1 over the window. err comes
 from the runs with no dump, the rest from a least-squares solve over all dump runs, so an error that
-follows x1 is fitted against x1 and not against the input.
+follows x1 is fitted against x1 and one that follows the input against the input. The same solve
+with kin alone gives the residual that the input's square and cube take out.
 """
 import math
 
@@ -19,6 +20,7 @@ PERIOD = 390.625e-9
 WINDOW = 540e-9
 TAU = 15e-9
 DEGREE = 3
+INPUT_DEGREE = 3
 RATE = 1 / PERIOD
 BAND = 10e3
 STEP_KEYS = ("istep", "x1b", "vgb", "x1t120", "x1t200", "vgt200")
@@ -59,6 +61,16 @@ def polynomial(x, degree, first=0):
     return np.column_stack([np.asarray(x, float) ** k for k in range(first, degree + 1)])
 
 
+def dump_solve(columns, change, what):
+    matrix = np.column_stack(columns)
+    if matrix.shape[0] < matrix.shape[1] + 2:
+        raise FitError(f"{matrix.shape[0]} dump runs for {matrix.shape[1]} unknowns")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, change, rcond=None)
+    if rank < matrix.shape[1]:
+        raise FitError(f"the dump runs do not separate {what}")
+    return solution, change - matrix @ solution
+
+
 def frontend(dumps, steps):
     idle = [row for row in dumps if row["nodac"]]
     active = [row for row in dumps if not row["nodac"]]
@@ -67,29 +79,30 @@ def frontend(dumps, steps):
     bits = {row["bit"] for row in active}
     if bits != {0.0, 1.0}:
         raise FitError("dump runs of both bits are needed")
-    if len({row["vin"] for row in active}) < 3:
-        raise FitError("dump runs at three inputs or more are needed")
+    levels = {row["vin"] for row in active}
+    # two levels beyond the cubic's four coefficients, so that the cubic is not merely interpolated
+    if len(levels) < INPUT_DEGREE + 3:
+        raise FitError(f"dump runs at {len(levels)} inputs, {INPUT_DEGREE + 3} needed for the input's cubic")
 
     # rate error of x1 with the dac idle
     middle = np.array([(row["x1start"] + row["x1end"]) / 2 for row in idle])
     rate = np.array([(row["x1end"] - row["x1start"]) / WINDOW for row in idle])
     err = np.linalg.lstsq(polynomial(middle, DEGREE), rate, rcond=None)[0]
 
-    # kin, charge, sym1..3, asym0..3 from the dump runs
+    # kin..kin3, charge, sym1..3, asym0..3 from the dump runs
     middle = np.array([(row["x1start"] + row["x1end"]) / 2 for row in active])
     change = np.array([row["x1end"] - row["x1start"] for row in active])
     sign = np.array([1.0 if row["bit"] == 0 else -1.0 for row in active])
     vin = np.array([row["vin"] for row in active])
     change = change - polynomial(middle, DEGREE) @ err * WINDOW
-    matrix = np.column_stack([vin * WINDOW, sign, sign[:, None] * polynomial(middle, DEGREE, 1),
-                              polynomial(middle, DEGREE)])
-    if len(active) < matrix.shape[1] + 2:
-        raise FitError(f"{len(active)} dump runs for {matrix.shape[1]} unknowns")
-    solution, _, rank, _ = np.linalg.lstsq(matrix, change, rcond=None)
-    if rank < matrix.shape[1]:
-        raise FitError("the dump runs do not separate input, state and bit")
-    residual = change - matrix @ solution
-    kin, charge = solution[0], solution[1]
+    state = [sign, sign[:, None] * polynomial(middle, DEGREE, 1), polynomial(middle, DEGREE)]
+    solution, residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state], change,
+                                    "input, state and bit")
+    _, linear_residual = dump_solve([vin, *state], change, "input, state and bit with a linear input")
+    kin, kin2, kin3 = solution[:INPUT_DEGREE] / WINDOW
+    charge = solution[INPUT_DEGREE]
+    sym = solution[INPUT_DEGREE + 1:INPUT_DEGREE + 1 + DEGREE]
+    asym = solution[INPUT_DEGREE + 1 + DEGREE:]
     span = float(np.max(np.abs(middle)))
     if kin <= 0 or charge <= 0:
         raise FitError(f"kin {kin:.4g} and charge {charge:.4g} must both be positive")
@@ -97,12 +110,14 @@ def frontend(dumps, steps):
     gbw, beta, slew, slew_share, c1 = ota(steps)
 
     return {
-        "kin": kin, "charge": charge,
+        "kin": float(kin), "kin2": float(kin2), "kin3": float(kin3), "input_span": float(np.max(np.abs(vin))),
+        "charge": float(charge),
         **{f"err{k}": float(err[k]) for k in range(DEGREE + 1)},
-        **{f"sym{k}": float(solution[1 + k]) for k in range(1, DEGREE + 1)},
-        **{f"asym{k}": float(solution[2 + DEGREE + k]) for k in range(DEGREE + 1)},
+        **{f"sym{k}": float(sym[k - 1]) for k in range(1, DEGREE + 1)},
+        **{f"asym{k}": float(asym[k]) for k in range(DEGREE + 1)},
         "tau": TAU, "gbw": gbw, "beta": beta, "slew": slew, "span": span,
         "fit_residual_uv": 1e6 * float(np.sqrt(np.mean(residual ** 2))),
+        "fit_residual_linear_uv": 1e6 * float(np.sqrt(np.mean(linear_residual ** 2))),
         "c1_pf": 1e12 * c1, "slew_share": slew_share,
     }
 

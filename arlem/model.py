@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arlem import bitstream, fit, modulator, spectrum
+from arlem import bitstream, fit, modulator, sine, spectrum
 from arlem.report import MeasurementError, figure, single_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,6 +35,8 @@ CYCLES = 9 / 8192
 SEEDS = 8
 LEVEL_DBFS = -6.0
 AGREEMENT_SETTLE = 16
+# benches/sine.sp drives half of full scale
+SINE_LEVEL_DBFS = 20 * math.log10(0.5)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
@@ -119,18 +121,18 @@ def steps(params):
     return count
 
 
-MODEL_KEYS = ("kin", "err0", "err1", "err2", "err3", "charge", "sym1", "sym2", "sym3", "asym0", "asym1",
-              "asym2", "asym3", "tau", "span", "gbw", "slew", "beta", "w2", "knee", "rz", "tzero", "leak", "ylimit",
-              "threshold")
+MODEL_KEYS = ("kin", "kin2", "kin3", "input_span", "err0", "err1", "err2", "err3", "charge", "sym1", "sym2",
+              "sym3", "asym0", "asym1", "asym2", "asym3", "tau", "span", "gbw", "slew", "beta", "w2", "knee", "rz",
+              "tzero", "leak", "ylimit", "threshold")
 
 
-def simulate(image, params, folder, *, periods, settle=SETTLE, seed=1, amplitude=0.0, cycles=CYCLES, dc=0.0,
-             sigma=None, x1=0.0, vc2=0.0, bit=0):
+def simulate(image, params, folder, *, periods, settle=SETTLE, seed=1, amplitude=0.0, cycles=CYCLES, phase=0.0,
+             dc=0.0, sigma=None, x1=0.0, vc2=0.0, bit=0):
     """Bits of one model run as +1 and -1."""
     out = folder / f"bits_{seed}_{periods}.txt"
     values = {key: params[key] for key in MODEL_KEYS}
     values.update(ts=fit.PERIOD, steps=steps(params), periods=periods, settle=settle, seed=seed,
-                  amplitude=amplitude, cycles=cycles, dc=dc, x1=x1, vc2=vc2, bit=bit,
+                  amplitude=amplitude, cycles=cycles, phase=phase, dc=dc, x1=x1, vc2=vc2, bit=bit,
                   sigma=params["sigma"] if sigma is None else sigma)
     command = [str(image), *(f"+{key}={float(value)!r}" for key, value in values.items()), f"+out={out}"]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -162,6 +164,16 @@ def sndr_at(image, params, folder, level_dbfs, seeds):
     return np.array(values), stuck
 
 
+def input_harmonic_dbc(params, order):
+    """Harmonic that the input's square or cube alone gives at half of full scale."""
+    amplitude = params["full_scale"] / 2
+    if order == 2:
+        ratio = abs(params["kin2"]) * amplitude / 2
+    else:
+        ratio = abs(params["kin3"]) * amplitude ** 2 / 4
+    return 20 * math.log10(max(ratio / params["kin"], 1e-15))
+
+
 def fit_figures(params):
     return [
         figure("full_scale_v", params["full_scale"]),
@@ -170,7 +182,12 @@ def fit_figures(params):
         figure("fit_ota_gm_us", 1e6 * params["gbw"] * params["c1_pf"] * 1e-12 / 2),
         figure("fit_ota_slew_ua", 1e6 * params["slew"] * params["c1_pf"] * 1e-12 / 2),
         figure("fit_ota_slew_share", params["slew_share"]),
+        figure("fit_kin2_per_v", params["kin2"] / params["kin"]),
+        figure("fit_kin3_per_v2", params["kin3"] / params["kin"]),
+        figure("fit_input_hd2_dbc", input_harmonic_dbc(params, 2)),
+        figure("fit_input_hd3_dbc", input_harmonic_dbc(params, 3)),
         figure("fit_dump_residual_uv", params["fit_residual_uv"]),
+        figure("fit_dump_residual_linear_uv", params["fit_residual_linear_uv"]),
         figure("fit_gmc_zero_ns", 1e9 * params["rz"] / params["w2"]),
         figure("fit_gmc_swing_v", params["ylimit"]),
         figure("fit_comparator_threshold_mv", 1e3 * params["threshold"]),
@@ -250,6 +267,38 @@ def run_curve():
     ]
 
 
+def run_sine(periods, cycles, settle, level_dbfs):
+    """The transistor sine bench's conditions: one record without noise, read as arlem.sine reads it.
+
+    The same record with the input's square and cube left out shows what they bring.
+    """
+    folder, header, netlist = environment()
+    params = fitted(folder, header, netlist)
+    image = build(folder)
+    readings = {}
+    for name, model in (("fitted", params), ("linear", dict(params, kin2=0.0, kin3=0.0))):
+        # benches/sine.sp starts its sine with the settling periods, the model with the record
+        bits = simulate(image, model, folder, periods=periods, settle=settle, sigma=0.0, cycles=cycles / periods,
+                        phase=2 * math.pi * cycles * settle / periods,
+                        amplitude=params["full_scale"] * 10 ** (level_dbfs / 20))
+        if np.all(bits == bits[0]):
+            raise MeasurementError(f"the record at {level_dbfs:.2f} dBFS is stuck at one level")
+        readings[name] = sine.band_sndr(bits, cycles), sine.harmonics(bits, cycles)
+    measured, distortion = readings["fitted"]
+    linear, linear_distortion = readings["linear"]
+    return fit_figures(params) + [
+        figure("sndr_db", measured["sndr_db"]),
+        figure("hd2_dbc", distortion[2]),
+        figure("hd3_dbc", distortion[3]),
+        figure("sndr_linear_input_db", linear["sndr_db"]),
+        figure("hd3_linear_input_dbc", linear_distortion[3]),
+        figure("amplitude_dbfs", 20 * math.log10(measured["amplitude"])),
+        figure("tone_hz", cycles * fit.RATE / periods),
+        figure("periods", periods),
+        figure("settle_periods", settle),
+    ]
+
+
 def start_state(lines):
     return single_record(lines, "modulator_start", ("x1", "y", "bit"))
 
@@ -298,7 +347,11 @@ def record(run, corner, out_dir, today):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("command", choices=("sndr", "agreement", "curve", "record"))
+    parser.add_argument("command", choices=("sndr", "agreement", "curve", "sine", "record"))
+    parser.add_argument("--periods", type=int, default=8192, help="sine: periods in the record")
+    parser.add_argument("--cycles", type=int, default=9, help="sine: tone cycles in the record")
+    parser.add_argument("--settle", type=int, default=256, help="sine: periods before the record")
+    parser.add_argument("--level", type=float, default=SINE_LEVEL_DBFS, help="sine: tone level in dBFS")
     parser.add_argument("--run", help="record: the curve run's folder")
     parser.add_argument("--corner", help="record: its corner")
     parser.add_argument("--out", default="doc/records", help="record: the records folder")
@@ -308,6 +361,8 @@ def main(argv=None):
     try:
         if args.command == "record":
             out = record(args.run, args.corner, args.out, date.today().isoformat())
+        elif args.command == "sine":
+            out = run_sine(args.periods, args.cycles, args.settle, args.level)
         else:
             out = {"sndr": run_sndr, "agreement": run_agreement, "curve": run_curve}[args.command]()
     except (OSError, MeasurementError) as error:

@@ -31,34 +31,43 @@ def hann(length):
     return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
 
 
-def band_sndr(samples, tone, rate=RATE, band=BAND):
-    """SNDR in band of a coherent tone at bin tone, with the noise of the excluded bins put back.
-
-    The bins near DC and under the tone's lobe carry noise too, so each of them is given the mean
-    of the two free bins on either side of its group. Harmonics are counted where they fall.
-    """
+def hann_power(samples):
     samples = np.asarray(samples, float)
-    length = len(samples)
-    if samples.ndim != 1 or length < 256:
+    if samples.ndim != 1 or len(samples) < 256:
         raise MeasurementError("a spectrum needs at least 256 samples")
     if not np.all(np.isfinite(samples)):
         raise MeasurementError("the record holds a value that is not finite")
+    return np.abs(np.fft.rfft((samples - samples.mean()) * hann(len(samples)))) ** 2
+
+
+def band_sndr(samples, tone, rate=RATE, band=BAND):
+    """SNDR in band of a coherent tone at bin tone, with the noise of the excluded bins put back.
+
+    The bins near DC and under the tone's lobe carry noise too, so each group is given the mean of
+    the nearest two free bins on either side of it. Where the tone lies next to the DC bins, both
+    groups are filled from the free bins above the tone alone. Harmonics are counted where they fall.
+    """
+    power = hann_power(samples)
+    length = len(samples)
     low = max(1, int(np.ceil(band[0] * length / rate)))
     high = int(np.floor(band[1] * length / rate))
-    if not (2 * LOBE + 2 < tone - LOBE and tone + LOBE + 2 <= high):
+    if not (LOBE < tone - LOBE and tone + LOBE + 2 <= high):
         raise MeasurementError(f"tone bin {tone} and its lobe do not fit in bins {low} to {high}")
 
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * hann(length))) ** 2
     in_band = np.arange(low, high + 1)
     if int(in_band[np.argmax(power[in_band])]) != tone:
         raise MeasurementError(f"the strongest in-band bin is not the tone's bin {tone}")
     signal_bins = np.arange(tone - LOBE, tone + LOBE + 1)
     counted = in_band[(in_band > LOBE) & (np.abs(in_band - tone) > LOBE)]
     near_dc = in_band[in_band <= LOBE]
-    beside_tone = [tone - LOBE - 2, tone - LOBE - 1, tone + LOBE + 1, tone + LOBE + 2]
+
+    def beside(first, last):
+        bins = np.concatenate([counted[counted < first][-2:], counted[counted > last][:2]])
+        return power[bins].mean()
+
     signal = power[signal_bins].sum()
-    noise = (power[counted].sum() + len(near_dc) * power[[LOBE + 1, LOBE + 2]].mean()
-             + len(signal_bins) * power[beside_tone].mean())
+    noise = (power[counted].sum() + len(near_dc) * beside(low, LOBE)
+             + len(signal_bins) * beside(tone - LOBE, tone + LOBE))
     if signal <= 0 or noise <= 0:
         raise MeasurementError("no tone or no noise in the band")
 
@@ -66,6 +75,33 @@ def band_sndr(samples, tone, rate=RATE, band=BAND):
     amplitude = 2 * np.sqrt(signal / (length * np.sum(hann(length) ** 2)))
     return {"sndr_db": float(10 * np.log10(signal / noise)), "noise_to_signal": float(noise / signal),
             "amplitude": float(amplitude), "bins": len(in_band), "counted": len(counted)}
+
+
+def harmonic_bin(order, tone, length):
+    """Bin where a harmonic lands, folded about half the rate."""
+    folded = order * tone % length
+    return min(folded, length - folded)
+
+
+def harmonics(samples, tone, orders=(2, 3)):
+    """Each harmonic's lobe power over the tone's lobe in dBc, for a coherent tone at bin tone.
+
+    A harmonic above half the rate is read where it folds to. The lobe holds whatever noise falls
+    in it as well, so a harmonic near the noise floor reads high, and the figure is then a bound.
+    """
+    power = hann_power(samples)
+    length = len(samples)
+    lobes = {1: tone, **{order: harmonic_bin(order, tone, length) for order in orders}}
+    for order, centre in lobes.items():
+        if centre - LOBE <= LOBE or centre + LOBE > length // 2:
+            raise MeasurementError(f"harmonic {order} at bin {centre} runs into the DC bins or half the rate")
+        for other, at in lobes.items():
+            if other < order and abs(at - centre) <= 2 * LOBE:
+                raise MeasurementError(f"harmonics {other} and {order} land on the same lobe at bins {at} and {centre}")
+    lobe = {order: power[centre - LOBE:centre + LOBE + 1].sum() for order, centre in lobes.items()}
+    if lobe[1] <= 0:
+        raise MeasurementError("no tone in the record")
+    return {order: float(10 * np.log10(max(lobe[order], 1e-300) / lobe[1])) for order in orders}
 
 
 def with_input_noise(noise_to_signal, noise_rms, peak):
@@ -127,6 +163,7 @@ def figures(lines, noise_uv=INPUT_NOISE_UV):
     peak = (window["vin_max"] - window["vin_min"]) / 2
 
     measured = band_sndr(bits, cycles)
+    distortion = harmonics(bits, cycles)
     model, _ = model_bits(0.5, settle, periods, cycles)
     modelled = band_sndr(model, cycles)
     long_periods = periods * 16
@@ -137,6 +174,8 @@ def figures(lines, noise_uv=INPUT_NOISE_UV):
     return [
         figure("unknown_values", window["unknown"]),
         figure("sndr_db", measured["sndr_db"]),
+        figure("hd2_dbc", distortion[2]),
+        figure("hd3_dbc", distortion[3]),
         figure("sndr_thermal_db", with_input_noise(measured["noise_to_signal"], 1e-6 * noise_uv, peak)),
         figure("input_noise_uv", noise_uv),
         figure("model_sndr_db", modelled["sndr_db"]),

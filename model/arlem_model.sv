@@ -11,11 +11,13 @@ module arlem_model;
   longint unsigned state;   // noise generator
   string out_file;
 
-  // input (V): dc + amplitude sin(2 pi cycles n), plus white noise of sigma per period
-  real dc, amplitude, cycles, sigma;
+  // input (V): dc + amplitude sin(2 pi cycles n + phase), plus white noise of sigma per period
+  real dc, amplitude, cycles, phase, sigma;
 
-  // first integrator: kin u is the rate of x1 (V/s per V); err0..err3 the rate error in x1
-  real kin, err0, err1, err2, err3;
+  // first integrator: kin u + kin2 u^2 + kin3 u^3 is the rate of x1 (V/s per V); the square and
+  // cube hold their value at the edge of the fit's input span beyond it. err0..err3 the rate
+  // error in x1
+  real kin, kin2, kin3, input_span, err0, err1, err2, err3;
 
   // dac: one period moves x1 by +-(charge + sym(x1)) + asym(x1) in four packets of time
   // constant tau, the packet of slot k starting (2k+1) ts/8 after the strobe and lasting ts/4.
@@ -89,7 +91,7 @@ module arlem_model;
 
   initial begin
     integer fd, seed;
-    real h, t, u, noise, dx1, g, drive, lag;
+    real h, t, u, held, noise, dx1, g, drive, lag;
 
     ts = need("ts");
     steps = $rtoi(need("steps"));
@@ -99,8 +101,10 @@ module arlem_model;
     dc = arg("dc", 0.0);
     amplitude = arg("amplitude", 0.0);
     cycles = arg("cycles", 0.0);
+    phase = arg("phase", 0.0);
     sigma = arg("sigma", 0.0);
-    kin = need("kin");
+    kin = need("kin"); kin2 = need("kin2"); kin3 = need("kin3");
+    input_span = need("input_span");
     err0 = need("err0"); err1 = need("err1"); err2 = need("err2"); err3 = need("err3");
     charge = need("charge");
     sym1 = need("sym1"); sym2 = need("sym2"); sym3 = need("sym3");
@@ -132,11 +136,13 @@ module arlem_model;
       noise = sigma * gaussian();
       for (int k = 0; k < steps; k++) begin
         t = k * h;
-        u = dc + amplitude * $sin(6.283185307179586 * cycles * (n + t / ts)) + noise;
+        u = dc + amplitude * $sin(6.283185307179586 * cycles * (n + t / ts) + phase) + noise;
 
         // first integrator: input, its error and the dac's packets land on the summing node
         level = (x1 > span) ? span : ((x1 < -span) ? -span : x1);
-        drive = (kin * u + err0 + level * (err1 + level * (err2 + level * err3))) * h
+        held = (u > input_span) ? input_span : ((u < -input_span) ? -input_span : u);
+        drive = (kin * u + held * held * (kin2 + held * kin3)
+                 + err0 + level * (err1 + level * (err2 + level * err3))) * h
               + dac_step(t, t + h, bit_now, bit_last, level);
         dx1 = slew * $tanh(gbw * vg / slew) * h;
         x1 += dx1;

@@ -61,10 +61,10 @@ save x1p x1n vgp vgn
 
 * dac dumps over one period: the state sweep at zero input, the input sweep at zero state, and no
 * dump at all
-compose cvin   values 0 0 0 0 0 0 0 0 0 0 (-0.7) (-0.35) 0.35 0.7 (-0.7) (-0.35) 0.35 0.7 0 0 0 0 0
-compose cbit   values 0 0 0 0 0 1 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0 0
-compose cnodac values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
-compose cx     values (-0.6) (-0.3) 0 0.3 0.6 (-0.6) (-0.3) 0 0.3 0.6 0 0 0 0 0 0 0 0 (-0.6) (-0.3) 0 0.3 0.6
+compose cvin   values 0 0 0 0 0 0 0 0 0 0 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 0 0 0 0 0
+compose cbit   values 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0
+compose cnodac values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
+compose cx     values (-0.6) (-0.3) 0 0.3 0.6 (-0.6) (-0.3) 0 0.3 0.6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 (-0.6) (-0.3) 0 0.3 0.6
 let k = 0
 while k < length(cvin)
   let v = cvin[k]

@@ -6,8 +6,8 @@ from arlem import fit
 from arlem.report import MeasurementError
 
 TRUE = {
-    "kin": 6.6e5, "charge": 0.26, "err": (-400.0, 30.0, 0.0, -50.0), "sym": (2e-4, 1e-4, -3e-4),
-    "asym": (1e-4, -2e-4, 5e-5, 1e-4), "c1": 6e-12, "gbw": 8e7, "beta": 0.85, "slew": 3.5e6,
+    "kin": 6.6e5, "kin2": 1.3e3, "kin3": -1.1e3, "charge": 0.26, "err": (-400.0, 30.0, 0.0, -50.0),
+    "sym": (2e-4, 1e-4, -3e-4), "asym": (1e-4, -2e-4, 5e-5, 1e-4), "c1": 6e-12, "gbw": 8e7, "beta": 0.85, "slew": 3.5e6,
     "w2": 1.5e6, "cubic": -0.1, "rz": 0.95, "tzero": 8e-9, "gain_db": 40.0, "threshold": -1.25e-4,
     "noise_uv": 28.9,
 }
@@ -22,7 +22,8 @@ def dump_line(vin, bit, nodac, x1start, p, scale=1.0):
     x1end = x1start
     for _ in range(60):
         middle = (x1start + x1end) / 2
-        change = (p["kin"] * vin + poly(p["err"], middle)) * fit.WINDOW
+        drive = p["kin"] * vin + p["kin2"] * vin ** 2 + p["kin3"] * vin ** 3
+        change = (drive + poly(p["err"], middle)) * fit.WINDOW
         if not nodac:
             sign = 1.0 if bit == 0 else -1.0
             change += sign * (p["charge"] + poly(p["sym"], middle, 1)) + poly(p["asym"], middle)
@@ -47,12 +48,12 @@ def step_lines(p):
     return lines
 
 
-def frontend_lines(p, scale=1.0):
+def frontend_lines(p, scale=1.0, inputs=(-0.7, -0.525, -0.35, -0.175, 0.175, 0.35, 0.525, 0.7)):
     lines = []
     for bit in (0, 1):
         for x in (-0.6, -0.3, 0.0, 0.3, 0.6):
             lines.append(dump_line(0.0, bit, 0, x, p, scale))
-        for vin in (-0.7, -0.35, 0.35, 0.7):
+        for vin in inputs:
             lines.append(dump_line(vin, bit, 0, 0.0, p, scale))
     for x in (-0.6, -0.3, 0.0, 0.3, 0.6):
         lines.append(dump_line(0.0, 0, 1, x, p, scale))
@@ -101,6 +102,11 @@ def fitted(p, scale=1.0):
 def test_known_answer():
     p = fitted(TRUE)
     assert p["kin"] == pytest.approx(TRUE["kin"], rel=1e-6)
+    assert p["kin2"] == pytest.approx(TRUE["kin2"], rel=1e-4)
+    assert p["kin3"] == pytest.approx(TRUE["kin3"], rel=1e-4)
+    assert p["input_span"] == 0.7
+    assert p["fit_residual_uv"] < 1e-3
+    assert p["fit_residual_linear_uv"] > 10
     assert p["charge"] == pytest.approx(TRUE["charge"], rel=1e-6)
     for k in range(4):
         assert p[f"err{k}"] == pytest.approx(TRUE["err"][k], abs=1e-3)
@@ -124,6 +130,27 @@ def test_known_answer():
     assert p["full_scale"] == pytest.approx(0.26 / (6.6e5 * fit.PERIOD), rel=1e-6)
     # 28.9 uV in 10 kHz of a 2.56 MHz rate is 28.9 uV times sqrt(128)
     assert p["sigma"] == pytest.approx(28.9e-6 * math.sqrt(128), rel=1e-9)
+
+
+def test_a_linear_input_gets_no_square_or_cube():
+    p = fitted(dict(TRUE, kin2=0.0, kin3=0.0))
+    assert abs(p["kin2"]) < 1e-6 * TRUE["kin"] and abs(p["kin3"]) < 1e-6 * TRUE["kin"]
+    assert p["fit_residual_linear_uv"] == pytest.approx(p["fit_residual_uv"], abs=1e-3)
+
+
+def test_a_bow_in_x1_stays_with_x1():
+    # the input sweep moves x1 along with the input, so a cube of x1 in the dump must not leak into the input's
+    bowed = dict(TRUE, kin2=0.0, kin3=0.0, asym=(1e-4, -2e-4, 5e-4, 3e-3), sym=(2e-4, 1e-3, -3e-3))
+    p = fitted(bowed)
+    assert abs(p["kin2"]) < 1e-6 * TRUE["kin"] and abs(p["kin3"]) < 1e-6 * TRUE["kin"]
+    assert p["asym3"] == pytest.approx(3e-3, abs=1e-8)
+    assert p["sym3"] == pytest.approx(-3e-3, abs=1e-8)
+
+
+def test_too_few_input_levels_for_a_cubic_fail():
+    lines = frontend_lines(TRUE, inputs=(-0.7, -0.35, 0.35, 0.7))
+    with pytest.raises(fit.FitError, match="input's cubic"):
+        fit.fit(lines, gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
 
 
 def test_twice_the_charge_and_input_rate_keep_full_scale():

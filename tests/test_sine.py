@@ -3,7 +3,7 @@ import pytest
 
 from arlem import sine
 from arlem.report import MeasurementError
-from cases.second_order import fitted_sndr_db, sine_bits
+from cases.second_order import fitted_sndr_db, loop_bits, sine_bits
 
 PERIODS = 8192
 CYCLES = 9
@@ -65,10 +65,21 @@ def test_second_order_loop_against_a_fitted_sine():
     assert sine.band_sndr(bits, 16 * CYCLES)["sndr_db"] == pytest.approx(reference, abs=0.02)
 
 
+def test_tone_next_to_the_dc_bins_reads_low_on_steep_noise():
+    # 5 cycles in 4096 leave no free bin below the tone, so the seven bins under it and the dc bins
+    # are filled from bins 8 and 9, and the ideal loop reads 0.8 dB low against the fitted reference
+    readings = []
+    for phase in 0.8 * np.arange(8):
+        bits = sine_bits(0.5, 5, 4096, phase)
+        reference, _ = fitted_sndr_db(bits, 5, sine.hann, 1, 16)
+        readings.append(sine.band_sndr(bits, 5)["sndr_db"] - reference)
+    assert np.mean(readings) == pytest.approx(-0.8, abs=0.3)
+
+
 def test_tone_too_near_dc_or_band_edge_fails():
-    samples = sine.white_reference(PERIODS, 5, 70.0)
+    samples = sine.white_reference(PERIODS, 4, 70.0)
     with pytest.raises(MeasurementError):
-        sine.band_sndr(samples, 5)
+        sine.band_sndr(samples, 4)
     samples = sine.white_reference(PERIODS, 31, 70.0)
     with pytest.raises(MeasurementError):
         sine.band_sndr(samples, 31)
@@ -82,6 +93,50 @@ def test_harmonic_in_band_counts():
     result = sine.band_sndr(samples, CYCLES)
     assert result["sndr_db"] == pytest.approx(60.0, abs=0.1)
     assert result["amplitude"] == pytest.approx(0.5, rel=1e-3)
+
+
+def distorted(cycles, periods, hd2_dbc, hd3_dbc, settle=0, start=0.0):
+    phase = 2 * np.pi * cycles * np.arange(-settle, periods) / periods + start
+    return 0.5 * (np.sin(phase) + 10 ** (hd2_dbc / 20) * np.sin(2 * phase + 1.0)
+                  + 10 ** (hd3_dbc / 20) * np.sin(3 * phase + 0.4))
+
+
+@pytest.mark.parametrize("cycles, periods", [(9, 8192), (5, 4096)])
+def test_harmonics_known_answer(cycles, periods):
+    # 1 uV rms of white noise puts about -140 dBc in a lobe
+    samples = distorted(cycles, periods, -70.0, -80.0)
+    samples += 1e-6 * np.random.default_rng(4).standard_normal(periods)
+    result = sine.harmonics(samples, cycles)
+    assert result[2] == pytest.approx(-70.0, abs=0.01)
+    assert result[3] == pytest.approx(-80.0, abs=0.01)
+
+
+@pytest.mark.parametrize("cycles, periods", [(9, 8192), (5, 4096)])
+def test_harmonics_of_a_bitstream(cycles, periods):
+    # the ideal loop's own lobes read -83 to -100 dBc at -6 dBFS on these records, so harmonics of
+    # -60 and -65 dBc at its input come through within 0.6 dB
+    for start in (0.0, 0.3, 0.6):
+        bits = loop_bits(distorted(cycles, periods, -60.0, -65.0, settle=256, start=start))[256:]
+        reading = sine.harmonics(bits, cycles)
+        assert reading[2] == pytest.approx(-60.0, abs=0.6)
+        assert reading[3] == pytest.approx(-65.0, abs=0.6)
+
+
+def test_harmonics_fold_about_half_the_rate():
+    # bin 1500 of 4096: the second lands on 3000 and folds to 1096, the third on 4500, i.e. 404
+    samples = distorted(1500, 4096, -70.0, -80.0)
+    assert sine.harmonic_bin(2, 1500, 4096) == 1096 and sine.harmonic_bin(3, 1500, 4096) == 404
+    result = sine.harmonics(samples, 1500)
+    assert result[2] == pytest.approx(-70.0, abs=0.01)
+    assert result[3] == pytest.approx(-80.0, abs=0.01)
+
+
+def test_harmonic_on_the_tones_lobe_fails():
+    # the second of bin 1365 of 4096 folds to 1366, on the tone's own lobe
+    with pytest.raises(MeasurementError):
+        sine.harmonics(distorted(1365, 4096, -70.0, -80.0), 1365)
+    with pytest.raises(MeasurementError):
+        sine.harmonics(distorted(2, 4096, -70.0, -80.0), 2)
 
 
 def test_short_window_of_the_ideal_loop_agrees_with_a_long_one(model):
@@ -105,6 +160,7 @@ def test_figures_of_a_model_bitstream(model):
     assert result["sndr_db"] == pytest.approx(result["model_sndr_db"], abs=1e-9)
     assert result["amplitude_dbfs"] == pytest.approx(-6.02, abs=0.05)
     assert result["sndr_thermal_db"] < result["sndr_db"]
+    assert result["hd2_dbc"] < -80 and result["hd3_dbc"] < -80
     assert result["reference_white_db"] == pytest.approx(80.0, abs=2.0)
     assert result["x1_peak_v"] == pytest.approx(0.52)
     assert result["cpu_s"] == pytest.approx(7100.5)
