@@ -152,9 +152,10 @@ XRSN28 RSN28 RSN29 VSS sky130_fd_pr__res_high_po w=0.69 l=65.15
 XRSN29 RSN29 RSN30 VSS sky130_fd_pr__res_high_po w=0.69 l=65.15
 XRSN30 RSN30 RSN31 VSS sky130_fd_pr__res_high_po w=0.69 l=65.15
 XRSN31 RSN31 CMS VSS sky130_fd_pr__res_high_po w=0.69 l=65.15
-* 0.1 pF across each sense resistor, feed-forward for the cm loop
-XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* 0.2 pF across each sense resistor, feed-forward for the cm loop. Its zero at 0.8 MHz sits below
+* the cm crossover of 1.7 MHz at ss, -40 C, 1.62 V with passives low, where 0.1 pF left 39 deg.
+XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * common-mode error amplifier
 * 2 uA tail, copy of the bias diode

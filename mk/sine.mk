@@ -1,11 +1,17 @@
-# -6 dBFS sine on the whole modulator, outside CI (about four CPU-hours per corner)
-SIGNOFF     ?= signoff
-CONFIG      ?= signoff/arlem.toml
-PYTHON      ?= python3
-SINE_DIR    ?= build/sine
-SINE_CORNER ?= ss_cold
+# -6 dBFS sine on the whole modulator, outside CI. A record of 8192 periods after 256 of settling
+# takes about five CPU-hours on the extracted frontend, one of 4096 periods (SINE_PERIODS=4096
+# SINE_CYCLES=5) about half as long.
+SIGNOFF      ?= signoff
+CONFIG       ?= signoff/arlem.toml
+PYTHON       ?= python3
+SINE_DIR     ?= build/sine
+SINE_CORNER  ?= ss_cold
+SINE_PERIODS ?= 8192
+SINE_CYCLES  ?= 9
 # input-referred noise in band from the noise bench, uV rms
 SINE_NOISE_UV ?= 28.9
+
+SINE_RUN = $(SINE_DIR)/$(SINE_CORNER)-$(SINE_PERIODS)
 
 .PHONY: sine-typ sine-corner
 
@@ -14,12 +20,13 @@ sine-typ: SINE_NOISE_UV = 28.9
 sine-typ: sine-corner
 
 # The figures are read again from the run log, so the noise of the corner is the one added.
-sine-corner: rtl
+sine-corner: rtl layout
 	@mkdir -p $(SINE_DIR)
-	/usr/bin/time -f "cpu_s = %U user %S system, %e s wall" -o $(SINE_DIR)/$(SINE_CORNER).time.txt \
-		$(SIGNOFF) sim $(CONFIG) sine --corner $(SINE_CORNER) --out $(SINE_DIR)/$(SINE_CORNER)
-	$(PYTHON) -m arlem.sine $(SINE_DIR)/$(SINE_CORNER)/spec/sine/$(SINE_CORNER)/run.log \
-		--noise-uv $(SINE_NOISE_UV) > $(SINE_DIR)/$(SINE_CORNER).figures.txt; \
-		status=$$?; cat $(SINE_DIR)/$(SINE_CORNER).figures.txt; exit $$status
-	@cat $(SINE_DIR)/$(SINE_CORNER).time.txt
-	@echo "run folder $(SINE_DIR)/$(SINE_CORNER)/spec/sine/$(SINE_CORNER)"
+	/usr/bin/time -f "cpu_s = %U user %S system, %e s wall" -o $(SINE_RUN).time.txt \
+		$(SIGNOFF) sim $(CONFIG) sine --corner $(SINE_CORNER) --at periods=$(SINE_PERIODS) \
+		--at cycles=$(SINE_CYCLES) --out $(SINE_RUN)
+	log=$$(ls $(SINE_RUN)/spec/sine/*/run.log) && \
+	$(PYTHON) -m arlem.sine $$log --noise-uv $(SINE_NOISE_UV) > $(SINE_RUN).figures.txt; \
+		status=$$?; cat $(SINE_RUN).figures.txt; exit $$status
+	@cat $(SINE_RUN).time.txt
+	@echo "run folder $$(dirname $$(ls $(SINE_RUN)/spec/sine/*/run.log))"
