@@ -65,7 +65,7 @@ What is left of the plain mean error is the window term, the first integrator's 
 
 ### Transistor SNDR
 
-`make sine-typ` runs the whole modulator on transistors at tt with a -6 dBFS sine of the corner's full scale (9 cycles in 8192 periods, 2.8125 kHz) after 256 periods of settling, and reads SNDR from a Hann-windowed FFT with the noise of the whole 10 Hz to 10 kHz band counted, the bins under DC and the tone's lobe filled from their neighbours. The same measurement reads a sine with white noise of known 80 dB SNDR as 79.5 dB, and the designed loop's own model on the same input and window as 84.5 dB (85.2 dB on a record 16 times longer). A deck that runs past 488 us with both clocks writes CLK_FS as a behavioural source (design failure note on coinciding clock breakpoints).
+`make sine-typ` runs the whole modulator on transistors at tt with a -6 dBFS sine of the corner's full scale (9 cycles in 8192 periods, 2.8125 kHz) after 256 periods of settling, and reads SNDR from a Hann-windowed FFT with the noise of the whole 10 Hz to 10 kHz band counted, the bins under DC and the tone's lobe filled from their neighbours. hd2_dbc and hd3_dbc beside it are the power in each harmonic's lobe over the tone's, read where the harmonic folds to if it lies above half the rate. The readout gives -70.00 and -80.00 dBc for a sine with those harmonics, and passes harmonics of -60 and -65 dBc at the input of an ideal second-order loop within 0.6 dB on both record lengths. The same measurement reads a sine with white noise of known 80 dB SNDR as 79.5 dB, and the designed loop's own model on the same input and window as 84.5 dB (85.2 dB on a record 16 times longer). A deck that runs past 488 us with both clocks writes CLK_FS as a behavioural source (design failure note on coinciding clock breakpoints).
 
 The two runs below are from the schematic of the circuit before the DAC's inverted unit, the drawn core and the 25 kOhm Miller zero resistor (run folders build/work/sine/CORNER/spec/sine/CORNER), and have not been repeated on the circuit as it stands, so the row stays in signoff/pending.
 
@@ -81,27 +81,37 @@ At tt the transistors come within 0.7 dB of the designed loop. At ss_cold a thir
 
 ### Real-number model
 
-model/arlem_model.sv is a real-number model of the loop in SystemVerilog, run in Verilator (model/README.md gives its equations and fit). At each corner the bench `model` runs the first integrator with its DAC, the gm-C stage, the comparator, the gm-C loop bench and the noise bench on the extracted core, fits the model's parameters from them, and runs 65536 periods at -6 dBFS of that corner's full scale with eight noise seeds. The figures below come from the clean-clone CI run of the head commit (build/signoff/arlem/spec/model/CORNER). The comparator's fitted threshold moves the bitstream, so the figures moved by up to 0.43 dB when that fit changed, about the spread between seeds.
+model/arlem_model.sv is a real-number model of the loop in SystemVerilog, run in Verilator (model/README.md gives its equations and fit). At each corner the bench `model` runs the first integrator with its DAC, the gm-C stage, the comparator, the gm-C loop bench and the noise bench on the extracted core, fits the model's parameters from them, and runs 65536 periods at -6 dBFS of that corner's full scale with eight noise seeds. The figures below come from `signoff sim signoff/arlem.toml model --corner CORNER --out build/work/model/model_CORNER`, after the fit took the input's square and cube. The comparator's fitted threshold moves the bitstream, so the figures moved by up to 0.43 dB when that fit changed, about the spread between seeds.
 
 | model, -6 dBFS, 10 Hz to 10 kHz | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR with the input noise, mean noise power of eight seeds | 79.4 dB | 79.2 dB | 78.0 dB |
-| spread between seeds (one sigma), lowest seed | 0.69 dB, 78.7 dB | 0.67 dB, 78.2 dB | 0.78 dB, 76.6 dB |
-| SNDR without noise, one record | 84.4 dB | 83.1 dB | 80.1 dB |
+| SNDR with the input noise, mean noise power of eight seeds | 79.5 dB | 75.1 dB | 77.9 dB |
+| spread between seeds (one sigma), lowest seed | 0.74 dB, 78.1 dB | 0.47 dB, 74.5 dB | 0.70 dB, 76.8 dB |
+| SNDR without noise, one record | 83.7 dB | 76.0 dB | 80.8 dB |
+| the input's cube against kin, and the third harmonic it alone gives | -3.3e-4 per V^2, -93.4 dBc | 1.6e-3 per V^2, -76.3 dBc | -1.3e-3 per V^2, -85.8 dBc |
+| dump fit's residual with the square and cube, and without | 27.1 uV, 28.0 uV | 12.1 uV, 29.4 uV | 95.9 uV, 101.3 uV |
 | input noise from the noise bench | 28.9 uV | 33.2 uV | 24.3 uV |
 | full scale, charge over kin Ts | 1.010 V | 1.229 V | 0.794 V |
 | OTA loop bandwidth (beta gbw / 2 pi), slew current | 11.0 MHz, 14.6 uA | 6.9 MHz, 19.5 uA | 14.1 MHz, 11.2 uA |
 | gm-C zero time (rz / w2) | 618 ns | 750 ns | 520 ns |
 
-The model's SNDR at tt stands beside the transistor run of `make sine-typ` on the same input (9 cycles in 8192 periods at -6 dBFS): 84.4 dB without noise against 83.8 dB, and 79.4 dB with the input noise against 79.8 dB, within 1 dB. That transistor run is of the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor. At ss_cold the model reads 83.1 dB without noise, where the same earlier transistor run read 71.9 dB from a third harmonic. The model's fit holds the first integrator's error against x1 over +-0.6 V at that corner, so either the circuit as it stands no longer has that harmonic or the model lacks its mechanism. It stays open in signoff/pending until a transistor run at ss_cold is made.
+The first integrator's dump runs hold the input apart from x1, and at ss_cold they carry a cube of the input, which the loop passes unshaped to the output (design failure note on the model without the input's cube). The bench model_sine runs the fitted model on the conditions of the transistor sine deck: half of full scale, the tone's cycles in a record of periods after 256 periods of settling, no noise, one record, read with the same Hann window and harmonic readout as the transistor run. Its figures below come from `signoff sim signoff/arlem.toml model_sine --corner CORNER --out build/work/model/sine_CORNER_PERIODS`, with `-D sine_periods=4096 -D sine_cycles=5` for the shorter record. The last column is the same record with the input's square and cube left out.
 
-The stretch row of 78 dB is missed at ff_hot by 0.004 dB (77.996 dB), well inside the spread between seeds, and holds at tt and ss_cold. It gates nothing. There the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
+| model on the sine deck's conditions | SNDR | HD2 | HD3 | SNDR without the square and cube |
+|---|---|---|---|---|
+| tt, 9 cycles in 8192 periods | 81.9 dB | -91.4 dBc | -89.2 dBc | 82.2 dB |
+| ss_cold, 9 cycles in 8192 periods | 77.2 dB | -90.6 dBc | -77.9 dBc | 82.1 dB |
+| ss_cold, 5 cycles in 4096 periods | 76.1 dB | -90.6 dBc | -76.2 dBc | 83.2 dB |
+
+The transistor run of `make sine-typ` at tt (9 cycles in 8192 periods) read 83.8 dB without noise and 79.8 dB with the input noise, on the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor. At ss_cold a transistor run of 5 cycles in 4096 periods read 71.6 dB without noise with a third harmonic of -74.5 dBc, so the model now carries most of that harmonic but not all of the SNDR: with the harmonic taken out, the transistor run holds about -74.7 dBc of other noise and distortion in band, the model less than -85 dBc. The ideal second-order loop's own lobes read -83 to -100 dBc at -6 dBFS on these records, so a harmonic below about -85 dBc is the loop's floor rather than distortion. On 5 cycles in 4096 periods no free bin lies below the tone, the bins under it are filled from the two above, and the SNDR of the ideal loop reads 0.8 dB low against a fitted sine.
+
+The stretch row of 78 dB holds at tt and is missed at ss_cold (75.1 dB), where the input's cube sets it, and at ff_hot (77.9 dB), within the spread between seeds. It gates nothing. At ff_hot the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
 
 The bench model_agreement runs the same fit, then the transistor modulator at +0.4 V from reset, and starts the model from the transistor run's x1, y and bit at the first strobe. Over the same 256 periods the means differ by 0, 0.78 and 0 % FS at tt, ss_cold and ff_hot (one bit in 256 is 0.78 %), against the 1.5 % of its row. These come from the block and transistor runs of `signoff sim signoff/arlem.toml model_agreement --corner CORNER`, fitted again with the gm-C deck as it stands after the change in the design failure note on the model stuck after reset. Before it, the model stuck at +1 from ff_hot's reset state.
 
 The planted fault gmc_zero_resistor_short shortens both zero resistors of the gm-C to a tenth (l=25 for l=250, a dropped digit). The fit reads the zero time as 65 ns instead of 618 ns at tt, and the model's SNDR falls to 44.6 dB over eight seeds (`signoff sim signoff/arlem.toml model --corner tt` on a patched copy). signoff runs it on model_sndr at every corner, where the CI run read 43.1 to 47.1 dB.
 
-`make model-curve` records the SNDR against input level at tt and at ff_hot, the corner with the lowest model_sndr, in doc/records (run folders build/model/curve-tt and build/model/curve-ff_hot, four seeds a level). At tt the SNDR rises dB for dB with the level from 6.8 dB at -80 dBFS, peaks at 80.8 dB at -3 dBFS, and falls to 69.7 dB at -1 dBFS and 44.8 dB at 0 dBFS, where the loop overloads. At ff_hot it peaks at 78.3 dB at -6 dBFS and reads 69.5 dB at -1 dBFS and 46.0 dB at 0 dBFS.
+`make model-curve` records the SNDR against input level at tt and at ff_hot, then the corner with the lowest model_sndr, in doc/records (run folders build/model/curve-tt and build/model/curve-ff_hot, four seeds a level). At tt the SNDR rises dB for dB with the level from 6.8 dB at -80 dBFS, peaks at 80.8 dB at -3 dBFS, and falls to 69.7 dB at -1 dBFS and 44.8 dB at 0 dBFS, where the loop overloads. At ff_hot it peaks at 78.3 dB at -6 dBFS and reads 69.5 dB at -1 dBFS and 46.0 dB at 0 dBFS. These curves were made before the fit took the input's square and cube, and have not been made again since.
 
 ### Crossings and mismatch
 

@@ -44,7 +44,7 @@ The bench prints the fitted parameters in the circuit's terms: C1, the OTA's tra
 | fit_dump_residual_uv | rms of the dump runs' residual, x1 in uV, with the square and cube |
 | fit_dump_residual_linear_uv | the same solve with kin alone |
 
-A residual that falls by much when the square and cube are added shows that the input carries them. One that stays large with them carries something else that the model lacks. fit_ota_slew_share is the 20 uA step's ramp over the ramp that a linear OTA would give, below one when the OTA slews. Near one, the slew is only a lower bound.
+A residual that falls by much when the square and cube are added shows that the input carries them. One that stays large with them carries something else that the model lacks. Most of what remains at tt and ss_cold follows the bit times the input's square. The input sweep starts from zero x1, so these runs cannot tell that term from x1 times the input's square, and neither is fitted. fit_ota_slew_share is the 20 uA step's ramp over the ramp that a linear OTA would give, below one when the OTA slews. Near one, the slew is only a lower bound.
 
 ## Benches
 
