@@ -181,12 +181,12 @@ def gmc(rows, swing, dc_gain_db):
 
 
 def comparator(lines):
-    """Threshold: the input at the step that best splits the strobes' bits into two runs.
+    """Threshold: the input at the step that best splits the strobes' bits, low below it and high above.
 
-    The fit deck reads the latch's output high below the step, the opposite sense to the loop's,
-    where a high bit follows a positive y (model_agreement's first strobe), and a few strobes away
-    from the step decide against their input. Only the step is taken, and the count of strobes
-    that disagree with it is returned beside it.
+    That is the loop's sense: the latch's Q is high when INP > INN, so a high bit follows a positive
+    y (model_agreement's first strobe). The count of strobes that disagree with the step is returned
+    beside it, zero or near for a sound comparator and about half the strobes for one of the
+    opposite sense.
     """
     ramp = numbers(lines, "fit_comparator", ("vdd", "step", "first"))
     if len(ramp) != 1:
@@ -200,9 +200,9 @@ def comparator(lines):
     if high.all() or not high.any():
         raise FitError("the comparator's bit does not change over the ramp")
     index = np.arange(len(high))
-    wrong = [(min(np.sum(high != (index < m)), np.sum(high != (index >= m))), m) for m in range(1, len(high))]
+    wrong = [(int(np.sum(high != (index >= m))), m) for m in range(1, len(high))]
     errors, step = min(wrong)
-    return {"threshold": ramp["first"] + ramp["step"] * (step + COMPARATOR_SKIP), "comparator_errors": int(errors)}
+    return {"threshold": ramp["first"] + ramp["step"] * (step + COMPARATOR_SKIP), "comparator_errors": errors}
 
 
 def noise_sigma(input_uvrms):

@@ -1,6 +1,11 @@
 fit of the comparator's threshold for the real-number model
 * The comparator is strobed while its input ramps slowly through zero, from sources with the gm-C's
-* output approximated by 10 kOhm and 2.5 pF as in the comparator bench.
+* output approximated by 10 kOhm and 2.5 pF as in the comparator bench. Its Q reads low below the
+* threshold and high above it, the loop's sense.
+* A decision at a fraction of a mV rests on a differential of a few mV on nodes that swing 1.8 V, which
+* the default tolerance does not resolve (design failure note on the comparator's wrong sign at small
+* inputs).
+.option reltol=1e-6
 
 VDD vdd 0 {vdd}
 VCM cm0 0 0.7

@@ -83,12 +83,12 @@ def gmc_lines(p):
     return lines
 
 
-def comparator_lines(p):
-    # the fit deck reads the bit high below the threshold
+def comparator_lines(p, sense=1):
+    # the fit deck reads the bit high above the threshold, the first strobe from the latch's power-up
     lines = []
     lines.append("fit_comparator vdd=1.8 step=125e-6 first=-4e-3")
     for n in range(64):
-        high = -4e-3 + 125e-6 * (n + 0.5) < p["threshold"] and n > 0
+        high = sense * (-4e-3 + 125e-6 * (n + 0.5) - p["threshold"]) > 0 or n == 0
         lines.append(f"fit_strobe n={n} q={1.8 if high else 0.0}")
     return lines
 
@@ -184,7 +184,15 @@ def test_a_gm_c_output_still_moving_is_refused():
 
 def test_a_stray_decision_does_not_move_the_threshold():
     lines = comparator_lines(TRUE)
-    lines[-10] = lines[-10].replace("q=0.0", "q=1.8")
+    assert "q=1.8" in lines[-10]
+    lines[-10] = lines[-10].replace("q=1.8", "q=0.0")
     p = fit.fit(frontend_lines(TRUE), gmc_lines(TRUE), lines, ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
     assert p["threshold"] == pytest.approx(TRUE["threshold"], abs=1e-12)
     assert p["comparator_errors"] == 1
+
+
+def test_a_comparator_of_the_opposite_sense_shows_in_its_errors():
+    p = fit.comparator(comparator_lines(TRUE))
+    assert p["comparator_errors"] == 0
+    p = fit.comparator(comparator_lines(TRUE, sense=-1))
+    assert p["comparator_errors"] >= 25

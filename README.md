@@ -41,7 +41,7 @@ The first integrator with its DAC (arlem_frontend) is drawn, and every figure ma
 | sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 3.207, 0.105 | | | | routed, OpenROAD |
 | sequencer_route | 0 violations | 0 | | | | routed, OpenROAD |
 
-The rows of the configuration of kind analog (signoff/arlem_frontend.toml) give the same OTA and injection figures, but they stand in signoff/pending, because their benches bias and load the core with arlem_bias, arlem_gmc and arlem_comparator, which are not drawn. The comparator decides a 1 mV input in 0.34 to 1.11 ns over the corners (no row, budget 30 ns).
+The rows of the configuration of kind analog (signoff/arlem_frontend.toml) give the same OTA and injection figures, but they stand in signoff/pending, because their benches bias and load the core with arlem_bias, arlem_gmc and arlem_comparator, which are not drawn. The comparator decides a 1 mV input in 1.6 to 4.8 ns over the corners, measured on its latched output (row comparator_delay, budget 30 ns). It decides every level of 1 mV and more of a +-300 mV staircase the right way at every corner (row comparator_wrong_decisions), at reltol 1e-6. At the default tolerance the transient's step error decides strobes within some mV of zero (design failure note on the comparator's wrong sign at small inputs).
 
 The extracted OTA loop crosses at 16.4 MHz at tt, 8.3 MHz at ss_cold and 20.7 MHz at ff_hot. Full scale from the replicas is 1.019 V, 1.258 V and 0.798 V. The supply row is judged at tt only, the other corners are shown in parentheses, and so is the noise row, whose estimate is printed at every corner for the model. The noise row is an estimate: .noise with the DAC held, every share other than R1 scaled by 1 + Vfs/Vref (2.27 at tt), plus the DAC's kT/C term of 10.3 uV. The OTA's flicker noise (its second stage, loads and input pair) sets most of it, so the noise row keeps only 4 % of margin. Larger second-stage devices gained 1.6 uV and cost phase margin at ff, so they were not kept.
 
@@ -125,7 +125,7 @@ Run the tests, then both sign-off configurations side by side, then print the pe
 | make dc-sweep | the modulator at tt at five DC inputs over +-0.6 V (use -j3), outside CI |
 | make sine-typ | the whole modulator at tt with a -6 dBFS sine, 8192 periods after settling, outside CI |
 | make crossings, make block-mismatch | the block benches at the crossings of the ranges, and five mismatch samples of the OTA loop and the injection sweep, outside CI |
-| make blocks | the benches that have no row (comparator, a short d_cosim check of the sequencer) |
+| make blocks | the comparator's bench and a short d_cosim check of the sequencer |
 | make model | the real-number model's bench at tt: block runs, fit, and the SNDR at -6 dBFS |
 | make model-curve | the model's SNDR against input level at tt and ff_hot and its spectrum at tt, into doc/records, outside CI |
 | make datasheet | doc/datasheet.md from the last sign-off run, the committed records in doc/records and the plots in doc/plots |
@@ -145,7 +145,8 @@ Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` 
 |---|---|
 | modulator (272 periods with d_cosim, extracted core) | 12 to 15 min |
 | injection (52 transients and a repeat, extracted core) | 4 to 6 min |
-| ota_loop, gmc_loop, noise, comparator | under 10 s |
+| ota_loop, gmc_loop, noise | under 10 s |
+| comparator (97 strobes at reltol 1e-6) | about 30 s |
 | startup (three ramps) | 12 s |
 | make layout, then DRC, LVS and extraction | 2 s, then 11, 2 and 2 s |
 | sequencer (Icarus) | 2 s |

@@ -39,7 +39,7 @@ Schematic, from the same runs.
 
 ## Comparator (comparator)
 
-A 1 mV input is decided in 1.11 ns at ss, -40 C and 0.51 ns at ff, 85 C, both at 1.62 V. The passives do not enter this bench.
+With the mended comparator and the staircase bench (design failure note on the comparator's wrong sign at small inputs), every level of 1 mV and more is decided the right way at all four crossings, with offset and hysteresis 0 to the staircase's 0.25 mV. A 1 mV input is decided on the latched Q in 4.81 ns at ss, -40 C and 2.64 ns at ff, 85 C, both at 1.62 V. The comparator draws 101 and 204 nA. The passives do not enter this bench (run folders build/work/comparator/crossings_CORNER).
 
 ## Bias start-up (startup)
 

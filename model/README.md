@@ -27,12 +27,12 @@ A packet of slot k starts (2k+1) Ts/8 after the strobe, lasts Ts/4 and decays wi
 | w2, knee, rz, tzero | fit_gmc.sp, driven from ideal x1 sources and loaded by the comparator: x1 levels of +-0.05, +-0.2 and +-0.4 V | ramp 100 to 190 ns after each edge for w2 and the cubic term (knee = sqrt(-1 / (3 cubic))), jump at the edge, and its settling 10 ns after it |
 | ylimit | fit_gmc.sp: x1 held at 0.4 V for 5 us | y after 4 and 5 us, which must agree within 3 %, taken as the swing both ways |
 | leak | benches/gmc_loop.sp, dc_gain_db | w2 over the gm-C's dc gain |
-| threshold | fit_comparator.sp: input ramped from -4 to +4 mV over 64 strobes, output loaded by the sequencer's input cell | the step that best splits the bits into two runs, the first four strobes left out as the latch's power-up |
+| threshold | fit_comparator.sp: input ramped from -4 to +4 mV over 64 strobes through 10 kOhm and 2.5 pF, output loaded by the sequencer's input cell, reltol 1e-6 | the step that best splits the bits into low below it and high above it, the first four strobes left out as the latch's power-up |
 | sigma | benches/noise.sp, input_uvrms | input_uvrms times sqrt(fs / (2 x 10 kHz)) |
 
 The open-loop injection sweep moves x1 along with its input. The dump runs therefore hold x1 and the input apart, and the fit takes an error that depends on x1 against x1, so the closed loop gets no input-correlated error that the circuit does not have. The input enters only through kin. Full scale at the corner is charge / (kin Ts).
 
-The comparator deck reads the latch's output high below the step, the opposite sense to the loop's, where the transistor modulator's first strobe gives a high bit for y = +1.32 V at tt, and some of its strobes decide against their input (fit_comparator_wrong_strobes: 5, 21 and 1 of 60 at tt, ss_cold and ff_hot). The cause has not been found and stands in signoff/pending. The fit takes only the step that best splits the bits into two runs, and an offset of a few mV is shaped by both integrators.
+The comparator deck reads the latch's output low below the step and high above it, the loop's sense: Q is high when INP > INN, and the transistor modulator's first strobe gives a high bit for y = +1.32 V at tt. fit_comparator_wrong_strobes counts the strobes that disagree with the step, 0 at tt, ss_cold and ff_hot with the mended comparator (threshold 0 mV at each, to the ramp's 0.125 mV step), and about half of them for a comparator of the opposite sense. The deck runs at reltol 1e-6. At the default tolerance the transient's step error decided the old comparator's strobes near zero, which read it high below the step (design failure note on the comparator's wrong sign at small inputs). An offset of a few mV would in any case be shaped by both integrators.
 
 The bench prints the fitted parameters in the circuit's terms: C1, the OTA's transconductance, slew current and loop bandwidth (beta gbw / 2 pi), the gm-C's zero time (rz / w2), the comparator's threshold, the input noise and the dump fit's residual. fit_ota_slew_share is the 20 uA step's ramp over the ramp that a linear OTA would give, below one when the OTA slews. Near one, the slew is only a lower bound.
 
