@@ -3,12 +3,15 @@
 The dump runs of model/fit_frontend.sp hold one period of dac packets with a fixed bit from a held
 x1 and input. Each window of WINDOW seconds is read as
 
-    dx1 = (kin vin + kin2 vin^2 + kin3 vin^3) WINDOW + err(xm) WINDOW + s (charge + sym(xm)) + asym(xm)
+    dx1 = (kin vin + kin2 vin^2 + kin3 vin^3 + xm (kin_x1x1 xm vin + kin2_x1 vin^2)) WINDOW + err(xm) WINDOW
+          + s (charge + charge_square vin^2 + charge_x1 xm vin + sym(xm)) + asym(xm)
 
 with s = +1 for a low bit and -1 for a high one, and xm the middle of x1 over the window. err comes
 from the runs with no dump, the rest from a least-squares solve over all dump runs, so an error that
-follows x1 is fitted against x1 and one that follows the input against the input. The same solve
-with kin alone gives the residual that the input's square and cube take out.
+follows x1 is fitted against x1 and one that follows the input against the input. The runs from x1
+held away from zero with an input keep the bit times the input's square apart from x1 times it, and
+give the input's gain against x1 and the bit. The same solve with each input term left out gives the
+residual that the term takes out.
 """
 import math
 
@@ -25,6 +28,8 @@ RATE = 1 / PERIOD
 BAND = 10e3
 STEP_KEYS = ("istep", "x1b", "vgb", "x1t120", "x1t200", "vgt200")
 DUMP_KEYS = ("vin", "bit", "nodac", "x1start", "x1end")
+CROSS_TERMS = ("charge_square", "charge_x1", "kin_x1x1", "kin2_x1")
+HELD_STATE = 0.1
 GMC_KEYS = ("x1", "ybefore", "y10", "y100", "y190")
 COMPARATOR_SKIP = 4
 ZERO_FLOOR = 1e-9
@@ -83,26 +88,41 @@ def frontend(dumps, steps):
     # two levels beyond the cubic's four coefficients, so that the cubic is not merely interpolated
     if len(levels) < INPUT_DEGREE + 3:
         raise FitError(f"dump runs at {len(levels)} inputs, {INPUT_DEGREE + 3} needed for the input's cubic")
+    # x1 times the input and its square need an input from x1 held both ways, at two input sizes
+    held = [row for row in active if abs(row["x1start"]) >= HELD_STATE and row["vin"] != 0]
+    if ({math.copysign(1, row["x1start"]) for row in held} != {-1, 1} or len({abs(row["vin"]) for row in held}) < 2
+            or {row["bit"] for row in held} != {0.0, 1.0}):
+        raise FitError("dump runs with an input from x1 held both ways, at two input sizes and both bits, are needed "
+                       "for the cross terms")
 
     # rate error of x1 with the dac idle
     middle = np.array([(row["x1start"] + row["x1end"]) / 2 for row in idle])
     rate = np.array([(row["x1end"] - row["x1start"]) / WINDOW for row in idle])
     err = np.linalg.lstsq(polynomial(middle, DEGREE), rate, rcond=None)[0]
 
-    # kin..kin3, charge, sym1..3, asym0..3 from the dump runs
+    # kin..kin3, charge, sym1..3, asym0..3 and the cross terms from the dump runs
     middle = np.array([(row["x1start"] + row["x1end"]) / 2 for row in active])
     change = np.array([row["x1end"] - row["x1start"] for row in active])
     sign = np.array([1.0 if row["bit"] == 0 else -1.0 for row in active])
     vin = np.array([row["vin"] for row in active])
     change = change - polynomial(middle, DEGREE) @ err * WINDOW
     state = [sign, sign[:, None] * polynomial(middle, DEGREE, 1), polynomial(middle, DEGREE)]
-    solution, residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state], change,
-                                    "input, state and bit")
-    _, linear_residual = dump_solve([vin, *state], change, "input, state and bit with a linear input")
+    # the odd third-order terms that cross the input with x1 or the bit
+    cross = {"charge_square": sign * vin ** 2, "charge_x1": sign * middle * vin, "kin_x1x1": middle ** 2 * vin,
+             "kin2_x1": middle * vin ** 2}
+    what = "input, state and bit"
+    solution, residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state, *cross.values()], change, what)
+    without = {}
+    for name in CROSS_TERMS:
+        kept = [column for other, column in cross.items() if other != name]
+        without[name] = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state, *kept], change, what)[1]
+    _, uncrossed_residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state], change, what)
+    _, linear_residual = dump_solve([vin, *state], change, f"{what} with a linear input")
     kin, kin2, kin3 = solution[:INPUT_DEGREE] / WINDOW
     charge = solution[INPUT_DEGREE]
     sym = solution[INPUT_DEGREE + 1:INPUT_DEGREE + 1 + DEGREE]
-    asym = solution[INPUT_DEGREE + 1 + DEGREE:]
+    asym = solution[INPUT_DEGREE + 1 + DEGREE:INPUT_DEGREE + 2 + 2 * DEGREE]
+    charge_square, charge_x1, kin_x1x1, kin2_x1 = solution[INPUT_DEGREE + 2 + 2 * DEGREE:]
     span = float(np.max(np.abs(middle)))
     if kin <= 0 or charge <= 0:
         raise FitError(f"kin {kin:.4g} and charge {charge:.4g} must both be positive")
@@ -111,15 +131,22 @@ def frontend(dumps, steps):
 
     return {
         "kin": float(kin), "kin2": float(kin2), "kin3": float(kin3), "input_span": float(np.max(np.abs(vin))),
-        "charge": float(charge),
+        "charge": float(charge), "charge_square": float(charge_square), "charge_x1": float(charge_x1),
+        "kin_x1x1": float(kin_x1x1 / WINDOW), "kin2_x1": float(kin2_x1 / WINDOW),
         **{f"err{k}": float(err[k]) for k in range(DEGREE + 1)},
         **{f"sym{k}": float(sym[k - 1]) for k in range(1, DEGREE + 1)},
         **{f"asym{k}": float(asym[k]) for k in range(DEGREE + 1)},
         "tau": TAU, "gbw": gbw, "beta": beta, "slew": slew, "span": span,
-        "fit_residual_uv": 1e6 * float(np.sqrt(np.mean(residual ** 2))),
-        "fit_residual_linear_uv": 1e6 * float(np.sqrt(np.mean(linear_residual ** 2))),
+        "fit_residual_uv": rms_uv(residual),
+        "fit_residual_uncrossed_uv": rms_uv(uncrossed_residual),
+        "fit_residual_linear_uv": rms_uv(linear_residual),
+        **{f"fit_residual_without_{name}_uv": rms_uv(without[name]) for name in CROSS_TERMS},
         "c1_pf": 1e12 * c1, "slew_share": slew_share,
     }
+
+
+def rms_uv(residual):
+    return 1e6 * float(np.sqrt(np.mean(residual ** 2)))
 
 
 def ota(steps):

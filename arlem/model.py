@@ -121,9 +121,10 @@ def steps(params):
     return count
 
 
-MODEL_KEYS = ("kin", "kin2", "kin3", "input_span", "err0", "err1", "err2", "err3", "charge", "sym1", "sym2",
-              "sym3", "asym0", "asym1", "asym2", "asym3", "tau", "span", "gbw", "slew", "beta", "w2", "knee", "rz",
-              "tzero", "leak", "ylimit", "threshold")
+MODEL_KEYS = ("kin", "kin2", "kin3", "input_span", "kin_x1x1", "kin2_x1", "err0", "err1", "err2", "err3", "charge",
+              "charge_square", "charge_x1", "sym1", "sym2", "sym3", "asym0", "asym1", "asym2", "asym3", "tau", "span", "gbw", "slew",
+              "beta", "w2", "knee", "rz", "tzero", "leak", "ylimit", "threshold")
+CROSS_OFF = {name: 0.0 for name in fit.CROSS_TERMS}
 
 
 def simulate(image, params, folder, *, periods, settle=SETTLE, seed=1, amplitude=0.0, cycles=CYCLES, phase=0.0,
@@ -164,14 +165,19 @@ def sndr_at(image, params, folder, level_dbfs, seeds):
     return np.array(values), stuck
 
 
-def input_harmonic_dbc(params, order):
-    """Harmonic that the input's square or cube alone gives at half of full scale."""
+def input_harmonic_dbc(params, order, bit=False):
+    """Harmonic that the input's square or cube alone gives at half of full scale.
+
+    With bit, the cube takes the bit times the input's square beside it. In the loop the bit's mean
+    is -u / full scale, so that term acts as a cube of -charge_square / charge against kin.
+    """
     amplitude = params["full_scale"] / 2
     if order == 2:
-        ratio = abs(params["kin2"]) * amplitude / 2
+        ratio = abs(params["kin2"] / params["kin"]) * amplitude / 2
     else:
-        ratio = abs(params["kin3"]) * amplitude ** 2 / 4
-    return 20 * math.log10(max(ratio / params["kin"], 1e-15))
+        cube = params["kin3"] / params["kin"] - (params["charge_square"] / params["charge"] if bit else 0.0)
+        ratio = abs(cube) * amplitude ** 2 / 4
+    return 20 * math.log10(max(ratio, 1e-15))
 
 
 def fit_figures(params):
@@ -184,9 +190,17 @@ def fit_figures(params):
         figure("fit_ota_slew_share", params["slew_share"]),
         figure("fit_kin2_per_v", params["kin2"] / params["kin"]),
         figure("fit_kin3_per_v2", params["kin3"] / params["kin"]),
+        figure("fit_charge_square_per_v2", params["charge_square"] / params["charge"]),
+        figure("fit_charge_x1_per_v2", params["charge_x1"] / params["charge"]),
+        figure("fit_kin_x1x1_per_v2", params["kin_x1x1"] / params["kin"]),
+        figure("fit_kin2_x1_per_v2", params["kin2_x1"] / params["kin"]),
         figure("fit_input_hd2_dbc", input_harmonic_dbc(params, 2)),
         figure("fit_input_hd3_dbc", input_harmonic_dbc(params, 3)),
+        figure("fit_input_hd3_with_bit_dbc", input_harmonic_dbc(params, 3, bit=True)),
         figure("fit_dump_residual_uv", params["fit_residual_uv"]),
+        *(figure(f"fit_dump_residual_without_{name}_uv", params[f"fit_residual_without_{name}_uv"])
+          for name in fit.CROSS_TERMS),
+        figure("fit_dump_residual_uncrossed_uv", params["fit_residual_uncrossed_uv"]),
         figure("fit_dump_residual_linear_uv", params["fit_residual_linear_uv"]),
         figure("fit_gmc_zero_ns", 1e9 * params["rz"] / params["w2"]),
         figure("fit_gmc_swing_v", params["ylimit"]),
@@ -270,13 +284,14 @@ def run_curve():
 def run_sine(periods, cycles, settle, level_dbfs):
     """The transistor sine bench's conditions: one record without noise, read as arlem.sine reads it.
 
-    The same record with the input's square and cube left out shows what they bring.
+    The same record without the cross terms, and without every input term but kin, shows what they bring.
     """
     folder, header, netlist = environment()
     params = fitted(folder, header, netlist)
     image = build(folder)
     readings = {}
-    for name, model in (("fitted", params), ("linear", dict(params, kin2=0.0, kin3=0.0))):
+    for name, model in (("fitted", params), ("uncrossed", dict(params, **CROSS_OFF)),
+                        ("linear", dict(params, kin2=0.0, kin3=0.0, **CROSS_OFF))):
         # benches/sine.sp starts its sine with the settling periods, the model with the record
         bits = simulate(image, model, folder, periods=periods, settle=settle, sigma=0.0, cycles=cycles / periods,
                         phase=2 * math.pi * cycles * settle / periods,
@@ -285,11 +300,14 @@ def run_sine(periods, cycles, settle, level_dbfs):
             raise MeasurementError(f"the record at {level_dbfs:.2f} dBFS is stuck at one level")
         readings[name] = sine.band_sndr(bits, cycles), sine.harmonics(bits, cycles)
     measured, distortion = readings["fitted"]
+    uncrossed, uncrossed_distortion = readings["uncrossed"]
     linear, linear_distortion = readings["linear"]
     return fit_figures(params) + [
         figure("sndr_db", measured["sndr_db"]),
         figure("hd2_dbc", distortion[2]),
         figure("hd3_dbc", distortion[3]),
+        figure("sndr_uncrossed_db", uncrossed["sndr_db"]),
+        figure("hd3_uncrossed_dbc", uncrossed_distortion[3]),
         figure("sndr_linear_input_db", linear["sndr_db"]),
         figure("hd3_linear_input_dbc", linear_distortion[3]),
         figure("amplitude_dbfs", 20 * math.log10(measured["amplitude"])),

@@ -14,15 +14,15 @@ module arlem_model;
   // input (V): dc + amplitude sin(2 pi cycles n + phase), plus white noise of sigma per period
   real dc, amplitude, cycles, phase, sigma;
 
-  // first integrator: kin u + kin2 u^2 + kin3 u^3 is the rate of x1 (V/s per V); the square and
-  // cube hold their value at the edge of the fit's input span beyond it. err0..err3 the rate
-  // error in x1
-  real kin, kin2, kin3, input_span, err0, err1, err2, err3;
+  // first integrator: kin u + kin2 u^2 + kin3 u^3 + x1 (kin_x1x1 x1 u + kin2_x1 u^2) is the rate of x1
+  // (V/s per V); every term but kin u holds its value at the edge of the fit's input span beyond
+  // it. err0..err3 the rate error in x1
+  real kin, kin2, kin3, input_span, kin_x1x1, kin2_x1, err0, err1, err2, err3;
 
-  // dac: one period moves x1 by +-(charge + sym(x1)) + asym(x1) in four packets of time
-  // constant tau, the packet of slot k starting (2k+1) ts/8 after the strobe and lasting ts/4.
-  // err, sym and asym hold their value at the edge of the fit's span of x1 beyond it.
-  real charge, sym1, sym2, sym3, asym0, asym1, asym2, asym3, tau, span;
+  // dac: one period moves x1 by +-(charge + charge_square u^2 + charge_x1 x1 u + sym(x1)) + asym(x1)
+  // in four packets of time constant tau, the packet of slot k starting (2k+1) ts/8 after the strobe
+  // and lasting ts/4. err, sym and asym hold their value at the edge of the fit's span of x1 beyond it.
+  real charge, charge_square, charge_x1, sym1, sym2, sym3, asym0, asym1, asym2, asym3, tau, span;
 
   // ota: x1 rate gbw vg, limited to slew; beta = C1 / (C1 + summing node's own C)
   real gbw, slew, beta;
@@ -61,7 +61,7 @@ module arlem_model;
     return ($exp(-(a - start) / tau) - $exp(-(b - start) / tau)) / (1.0 - $exp(-length / tau));
   endfunction
 
-  function automatic real dac_step(real lo, real hi, integer bit_value, integer previous, real level);
+  function automatic real dac_step(real lo, real hi, integer bit_value, integer previous, real level, real held);
     real share, previous_share, sign, previous_sign, per_packet;
     share = 0.0;
     for (int k = 0; k < 4; k++) share += packet(lo, hi, (2 * k + 1) * ts / 8.0);
@@ -69,7 +69,8 @@ module arlem_model;
     previous_share = packet(lo + ts, hi + ts, 7.0 * ts / 8.0);
     sign = (bit_value != 0) ? -1.0 : 1.0;
     previous_sign = (previous != 0) ? -1.0 : 1.0;
-    per_packet = 0.25 * (charge + level * (sym1 + level * (sym2 + level * sym3)));
+    per_packet = 0.25 * (charge + held * (charge_square * held + charge_x1 * level)
+                         + level * (sym1 + level * (sym2 + level * sym3)));
     return (share * sign + previous_share * previous_sign) * per_packet
          + 0.25 * (share + previous_share) * (asym0 + level * (asym1 + level * (asym2 + level * asym3)));
   endfunction
@@ -105,8 +106,9 @@ module arlem_model;
     sigma = arg("sigma", 0.0);
     kin = need("kin"); kin2 = need("kin2"); kin3 = need("kin3");
     input_span = need("input_span");
+    kin_x1x1 = need("kin_x1x1"); kin2_x1 = need("kin2_x1");
     err0 = need("err0"); err1 = need("err1"); err2 = need("err2"); err3 = need("err3");
-    charge = need("charge");
+    charge = need("charge"); charge_square = need("charge_square"); charge_x1 = need("charge_x1");
     sym1 = need("sym1"); sym2 = need("sym2"); sym3 = need("sym3");
     asym0 = need("asym0"); asym1 = need("asym1"); asym2 = need("asym2"); asym3 = need("asym3");
     tau = need("tau");
@@ -141,9 +143,9 @@ module arlem_model;
         // first integrator: input, its error and the dac's packets land on the summing node
         level = (x1 > span) ? span : ((x1 < -span) ? -span : x1);
         held = (u > input_span) ? input_span : ((u < -input_span) ? -input_span : u);
-        drive = (kin * u + held * held * (kin2 + held * kin3)
+        drive = (kin * u + held * held * (kin2 + held * kin3) + level * held * (kin_x1x1 * level + kin2_x1 * held)
                  + err0 + level * (err1 + level * (err2 + level * err3))) * h
-              + dac_step(t, t + h, bit_now, bit_last, level);
+              + dac_step(t, t + h, bit_now, bit_last, level, held);
         dx1 = slew * $tanh(gbw * vg / slew) * h;
         x1 += dx1;
         vg += beta * (drive - dx1);

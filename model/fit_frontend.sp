@@ -60,12 +60,13 @@ VN3 n3s 0 PWL(0 0 {td3} 0 {td3+2n} {vlo} {td3+2*th} {vlo} {td3+2*th+2n} 0)
 set num_threads=1
 save x1p x1n vgp vgn
 
-* dac dumps over one period: the state sweep at zero input, the input sweep at zero state, and no
-* dump at all
-compose cvin   values 0 0 0 0 0 0 0 0 0 0 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 0 0 0 0 0
-compose cbit   values 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0
-compose cnodac values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
-compose cx     values (-0.6) (-0.3) 0 0.3 0.6 (-0.6) (-0.3) 0 0.3 0.6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 (-0.6) (-0.3) 0 0.3 0.6
+* dac dumps over one period: the state sweep at zero input, the input sweep at zero state, inputs of
+* +-0.35 and +-0.7 V from x1 held at +-0.3 V, and no dump at all. The held-x1 runs alternate the bit
+* along the input, so that eight runs give each x1, each input sign and each input size both bits.
+compose cvin   values 0 0 0 0 0 0 0 0 0 0 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 (-0.7) (-0.35) 0.35 0.7 (-0.7) (-0.35) 0.35 0.7 0 0 0 0 0
+compose cbit   values 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 1 0 1 0 1 0 1 0 0 0 0 0
+compose cnodac values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
+compose cx     values (-0.6) (-0.3) 0 0.3 0.6 (-0.6) (-0.3) 0 0.3 0.6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 (-0.3) (-0.3) (-0.3) (-0.3) 0.3 0.3 0.3 0.3 (-0.6) (-0.3) 0 0.3 0.6
 let k = 0
 while k < length(cvin)
   let v = cvin[k]

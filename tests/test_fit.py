@@ -7,6 +7,7 @@ from arlem.report import MeasurementError
 
 TRUE = {
     "kin": 6.6e5, "kin2": 1.3e3, "kin3": -1.1e3, "charge": 0.26, "err": (-400.0, 30.0, 0.0, -50.0),
+    "charge_square": 1.5e-4, "charge_x1": -8e-4, "kin_x1x1": 3000.0, "kin2_x1": -300.0,
     "sym": (2e-4, 1e-4, -3e-4), "asym": (1e-4, -2e-4, 5e-5, 1e-4), "c1": 6e-12, "gbw": 8e7, "beta": 0.85, "slew": 3.5e6,
     "w2": 1.5e6, "cubic": -0.1, "rz": 0.95, "tzero": 8e-9, "gain_db": 40.0, "threshold": -1.25e-4,
     "noise_uv": 28.9,
@@ -23,10 +24,12 @@ def dump_line(vin, bit, nodac, x1start, p, scale=1.0):
     for _ in range(60):
         middle = (x1start + x1end) / 2
         drive = p["kin"] * vin + p["kin2"] * vin ** 2 + p["kin3"] * vin ** 3
+        drive += middle * (p["kin_x1x1"] * middle * vin + p["kin2_x1"] * vin ** 2)
         change = (drive + poly(p["err"], middle)) * fit.WINDOW
         if not nodac:
             sign = 1.0 if bit == 0 else -1.0
-            change += sign * (p["charge"] + poly(p["sym"], middle, 1)) + poly(p["asym"], middle)
+            charge = p["charge"] + p["charge_square"] * vin ** 2 + p["charge_x1"] * middle * vin
+            change += sign * (charge + poly(p["sym"], middle, 1)) + poly(p["asym"], middle)
         x1end = x1start + scale * change
     return f"fit_dump vin={vin} bit={bit} nodac={nodac} x1start={x1start!r} x1end={x1end!r}"
 
@@ -48,13 +51,19 @@ def step_lines(p):
     return lines
 
 
-def frontend_lines(p, scale=1.0, inputs=(-0.7, -0.525, -0.35, -0.175, 0.175, 0.35, 0.525, 0.7)):
+HELD = ((-0.7, 0, -0.3), (-0.35, 1, -0.3), (0.35, 0, -0.3), (0.7, 1, -0.3),
+        (-0.7, 0, 0.3), (-0.35, 1, 0.3), (0.35, 0, 0.3), (0.7, 1, 0.3))
+
+
+def frontend_lines(p, scale=1.0, inputs=(-0.7, -0.525, -0.35, -0.175, 0.175, 0.35, 0.525, 0.7), held=HELD):
     lines = []
     for bit in (0, 1):
         for x in (-0.6, -0.3, 0.0, 0.3, 0.6):
             lines.append(dump_line(0.0, bit, 0, x, p, scale))
         for vin in inputs:
             lines.append(dump_line(vin, bit, 0, 0.0, p, scale))
+    for vin, bit, x in held:
+        lines.append(dump_line(vin, bit, 0, x, p, scale))
     for x in (-0.6, -0.3, 0.0, 0.3, 0.6):
         lines.append(dump_line(0.0, 0, 1, x, p, scale))
     return lines + step_lines(p)
@@ -105,8 +114,14 @@ def test_known_answer():
     assert p["kin2"] == pytest.approx(TRUE["kin2"], rel=1e-4)
     assert p["kin3"] == pytest.approx(TRUE["kin3"], rel=1e-4)
     assert p["input_span"] == 0.7
+    assert p["charge_square"] == pytest.approx(TRUE["charge_square"], rel=1e-4)
+    assert p["charge_x1"] == pytest.approx(TRUE["charge_x1"], rel=1e-4)
+    assert p["kin_x1x1"] == pytest.approx(TRUE["kin_x1x1"], rel=1e-3)
+    assert p["kin2_x1"] == pytest.approx(TRUE["kin2_x1"], rel=1e-3)
     assert p["fit_residual_uv"] < 1e-3
     assert p["fit_residual_linear_uv"] > 10
+    for name in fit.CROSS_TERMS:
+        assert p[f"fit_residual_without_{name}_uv"] > 0.1
     assert p["charge"] == pytest.approx(TRUE["charge"], rel=1e-6)
     for k in range(4):
         assert p[f"err{k}"] == pytest.approx(TRUE["err"][k], abs=1e-3)
@@ -132,19 +147,62 @@ def test_known_answer():
     assert p["sigma"] == pytest.approx(28.9e-6 * math.sqrt(128), rel=1e-9)
 
 
+UNCROSSED = dict(TRUE, charge_square=0.0, charge_x1=0.0, kin_x1x1=0.0, kin2_x1=0.0)
+
+
+def uncrossed(p):
+    # charge terms in V, rate terms in V/s, against 0.26 V and 6.6e5 V/s per V
+    return (abs(p["charge_square"]) < 1e-12 and abs(p["charge_x1"]) < 1e-12 and abs(p["kin_x1x1"]) < 1e-3
+            and abs(p["kin2_x1"]) < 1e-3)
+
+
 def test_a_linear_input_gets_no_square_or_cube():
-    p = fitted(dict(TRUE, kin2=0.0, kin3=0.0))
+    p = fitted(dict(UNCROSSED, kin2=0.0, kin3=0.0))
     assert abs(p["kin2"]) < 1e-6 * TRUE["kin"] and abs(p["kin3"]) < 1e-6 * TRUE["kin"]
     assert p["fit_residual_linear_uv"] == pytest.approx(p["fit_residual_uv"], abs=1e-3)
 
 
+def test_the_bit_times_the_input_square_is_recovered():
+    alone = dict(UNCROSSED, charge_square=2e-4)
+    p = fitted(alone)
+    assert p["charge_square"] == pytest.approx(2e-4, rel=1e-4)
+    assert abs(p["charge_x1"]) < 1e-12 and abs(p["kin_x1x1"]) < 1e-3 and abs(p["kin2_x1"]) < 1e-3
+    assert p["kin3"] == pytest.approx(TRUE["kin3"], rel=1e-4)
+    assert p["fit_residual_uv"] < 1e-3
+    assert p["fit_residual_without_charge_square_uv"] > 10
+    assert p["fit_residual_uncrossed_uv"] > 10
+
+
+def test_no_cross_term_gets_none():
+    p = fitted(UNCROSSED)
+    assert uncrossed(p)
+    assert p["fit_residual_uncrossed_uv"] == pytest.approx(p["fit_residual_uv"], abs=1e-3)
+
+
+def test_x1_times_the_input_square_is_not_taken_for_the_bit():
+    # from zero x1 the input sweep's middle of x1 follows the bit, so x1 times the input's square looks like the bit's
+    p = fitted(dict(UNCROSSED, kin2_x1=2000.0))
+    assert p["kin2_x1"] == pytest.approx(2000.0, rel=1e-3)
+    assert abs(p["charge_square"]) < 1e-12 and abs(p["charge_x1"]) < 1e-12 and abs(p["kin_x1x1"]) < 1e-3
+
+
 def test_a_bow_in_x1_stays_with_x1():
     # the input sweep moves x1 along with the input, so a cube of x1 in the dump must not leak into the input's
-    bowed = dict(TRUE, kin2=0.0, kin3=0.0, asym=(1e-4, -2e-4, 5e-4, 3e-3), sym=(2e-4, 1e-3, -3e-3))
+    bowed = dict(UNCROSSED, kin2=0.0, kin3=0.0, asym=(1e-4, -2e-4, 5e-4, 3e-3), sym=(2e-4, 1e-3, -3e-3))
     p = fitted(bowed)
     assert abs(p["kin2"]) < 1e-6 * TRUE["kin"] and abs(p["kin3"]) < 1e-6 * TRUE["kin"]
+    assert uncrossed(p)
     assert p["asym3"] == pytest.approx(3e-3, abs=1e-8)
     assert p["sym3"] == pytest.approx(-3e-3, abs=1e-8)
+
+
+def test_an_input_sweep_from_zero_x1_alone_fails():
+    lines = frontend_lines(TRUE, held=HELD[:4])
+    with pytest.raises(fit.FitError, match="cross terms"):
+        fit.fit(lines, gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
+    lines = frontend_lines(TRUE, held=())
+    with pytest.raises(fit.FitError, match="cross terms"):
+        fit.fit(lines, gmc_lines(TRUE), comparator_lines(TRUE), ["dc_gain_db = 40"], ["input_uvrms = 28.9"])
 
 
 def test_too_few_input_levels_for_a_cubic_fail():
