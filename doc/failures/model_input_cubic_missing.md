@@ -4,7 +4,7 @@ A transistor run of benches/sine.sp at ss_cold, with a -6 dBFS sine of 5 cycles 
 
 The fit let the input enter the first integrator only through the linear kin. The dump runs of the model's frontend fit deck hold the input apart from x1, and at ss_cold they carry a cube of the input. The same least-squares solve with the input's square and cube added takes the residual from 29.4 to 12.1 uV rms, and the fitted cube of 1.6e-3 per V^2 of kin alone gives a third harmonic of -76.3 dBc at half of full scale. The loop does not shape an error that enters with the input, so the harmonic reaches the output as it is.
 
-The fit now solves for kin2 and kin3 beside kin, the model's summing node takes kin u + kin2 u^2 + kin3 u^3, and the dump deck has eight input levels instead of four, so that the cube is fitted with two levels to spare. A quartic and a quintic term leave the residual at 12.1 uV, so the cube is the term that the runs support. On the transistor run's tone and record the model now reads 76.1 dB with a third harmonic of -76.2 dBc.
+The fit now solves for kin2 and kin3 beside kin, the model's summing node takes kin u + kin2 u^2 + kin3 u^3, and the dump deck has eight input levels instead of four, so that the cube is fitted with two levels to spare. A quartic and a quintic term leave the residual at 12.1 uV, so the cube is the term that the runs support. On the transistor run's tone and record the model then read 76.1 dB with a third harmonic of -76.2 dBc.
 
 | run | what it shows | source |
 |---|---|---|
@@ -21,3 +21,5 @@ The fit now takes the four odd third-order terms that cross the input with x1 or
 |---|---|---|
 | `signoff sim signoff/arlem.toml model_sine --corner ss_cold -D sine_periods=4096 -D sine_cycles=5 --out build/work/model2/sine_ss_cold_4096` | fitted terms and residuals at ss_cold, 74.9 dB, -90.4 dBc HD2 and -74.7 dBc HD3 with the cross terms | model fitted from the extracted core |
 | `signoff sim signoff/arlem.toml model_sine --corner tt -D sine_periods=4096 -D sine_cycles=5 --out build/work/model2/sine_tt_4096` | fitted terms and residuals at tt, 79.5 dB, -84.5 dBc HD2 and -82.3 dBc HD3 with the cross terms | model fitted from the extracted core |
+| `signoff sim signoff/arlem.toml model --corner ss_cold --out build/work/model2/model_ss_cold` | model_sndr 76.5 dB over eight seeds (lowest 75.7 dB), 77.1 dB without noise | model fitted from the extracted core |
+| `signoff sim signoff/arlem.toml model --corner tt --out build/work/model2/model_tt` | model_sndr 78.8 dB over eight seeds (lowest 77.7 dB), 81.1 dB without noise | model fitted from the extracted core |
