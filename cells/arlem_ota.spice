@@ -70,23 +70,28 @@ XRLN14 RLN14 RLN15 VSS sky130_fd_pr__res_high_po w=0.69 l=65.19
 XRLN15 RLN15 CMG1 VSS sky130_fd_pr__res_high_po w=0.69 l=65.19
 
 * second stage
-* 16 uA with its gate at the loads' vgs plus 0.2 V, L 0.5 for a high second pole
-XMN6P OUTP D1P VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMN6N OUTN D1N VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* 16 uA from the cmfb mirror, gm/ID 11 at L 1
+* 31 uA at tt and 13 uA at ss, -40 C, 1.62 V with its gate at the loads' vgs plus the degeneration
+* drop, L 0.5 for a high second pole. Each dac packet asks up to 12 uA of one output at its start;
+* w 1.2 gave 5.7 uA at ss_cold, where the packets cut the nmos off and the input current then set
+* how long, a third harmonic of -75 dBc (design failure note on the input path at ss_cold).
+XMN6P OUTP D1P VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMN6N OUTN D1N VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* the second stage's current from the cmfb mirror, gm/ID 10 at L 1 at tt
 XMP7P OUTP CMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMP7N OUTN CMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * miller compensation
-* 0.8 pF sets the loop crossover with 90 uS. 25 kOhm puts the left-half-plane zero below the
-* crossover; 18 kOhm left 55 deg at ss, -40 C, 1.62 V with res and cap low, extracted.
-XRCP D1P CZP VSS sky130_fd_pr__res_high_po w=0.69 l=52
+* 0.8 pF sets the loop crossover with 90 uS. The left-half-plane zero at 1 / (Cc (Rz - 1/gm6)) sits
+* below the crossover. 25 kOhm put it there with the 1.2 um second stage; twice its gm takes about
+* 7 kOhm off 1/gm6 at ss_cold, so 17.6 kOhm (l 36) keeps the zero where it was. 25 kOhm with the
+* 2.4 um stage left the loop gain above 0 dB to 99 MHz and 54 deg at ff_hot on the schematic.
+XRCP D1P CZP VSS sky130_fd_pr__res_high_po w=0.69 l=36
 XCCP CZP OUTP sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XRCN D1N CZN VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRCN D1N CZN VSS sky130_fd_pr__res_high_po w=0.69 l=36
 XCCN CZN OUTN sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * common-mode sense
-* 1 MOhm each, 0.3 uA at full swing, small against the 16 uA stage
+* 1 MOhm each, 0.3 uA at full swing, small against the 31 uA stage
 * drawn as 32 straight segments a side, each 1.13 um shorter for the extra head and end that it adds
 XRSP0 OUTP RSP1 VSS sky130_fd_pr__res_high_po w=0.69 l=65.15
 XRSP1 RSP1 RSP2 VSS sky130_fd_pr__res_high_po w=0.69 l=65.15
@@ -168,6 +173,8 @@ XMNC1 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XMNC2 CD2 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * copies the sense side into the pmos diode that the second-stage loads mirror
 XMNC3 CMP CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 uA, one sixteenth of each second-stage load
-XMPC3 CMP CMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA, one 32nd of each second-stage load, so that the error amplifier stays near balance with
+* the second stage at twice its former current; w 2 left the pair all on one side at tt and the
+* outputs at 0.23 V
+XMPC3 CMP CMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends arlem_ota
