@@ -5,8 +5,10 @@ The plan was reviewed before design by reviewers who had no part in it and who w
 requirements and the plan. A second review of the plan, also done by reading and arithmetic, added
 the cases S1 to S3. The first circuit was then read cell by cell with its clean-clone CI run and extra
 runs outside CI, and the plan for the corners, the drawn core, the model and the flow was reviewed
-again by reading. That added the cases T1 to T10, and the model's fit added M1. Each case below was worked through by hand; the column "covered by" names the
-bench, row or run that now shows it, and "status" says where the design stands on it.
+again by reading. That added the cases T1 to T10, and the model's fit added M1. A review of the
+landed model, flow and datasheet, with runs outside CI, added U1 to U5, and a reading of the plan
+for the next steps added V1 to V5. The column "covered by" names the bench, row or run that now
+shows each case, and says where the design stands on it.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +199,8 @@ bench, row or run that now shows it, and "status" says where the design stands o
      - moderate
      - Rerun with the real bias on the extracted core (doc/crossings.md). The differential margin
        was 55.0 deg with the passives low, mended with a 25 kOhm Miller zero resistor.
-     - make crossings: 65.6 deg or more. The common-mode margin there is 39 deg (pending).
+     - make crossings: 84.4 deg or more. The common-mode margin there was 39 deg, and is 55.2 deg
+       since the feed-forward capacitors of the common-mode sense went to 0.2 pF.
    * - T9
      - The modulator's SNDR had never been measured on transistors, and a short plain FFT reads
        52 dB on the transistors and on the designed loop alike.
@@ -215,4 +218,56 @@ bench, row or run that now shows it, and "status" says where the design stands o
        time base of d_cosim. CLK_FS is a behavioural source of the same trapezoid in long decks
        (design failure note on coinciding clock breakpoints).
      - Both sine runs ran to 3.30 ms, past the old 811.33 us. Met.
-
+   * - U1
+     - The comparator's latched output read the wrong sign for inputs of a few mV, and its bench
+       read only the first rise of each inner node over the whole run.
+     - serious
+     - Most of it was the transient's step error at the default tolerance, which the old cell's
+       short first phase (a 2/0.15 tail, O nodes 1 mV apart for a 1 mV input) let decide. The cell
+       now has a 0.42/1 tail, equal inverter buffers on the O nodes and a NAND latch, and the decks
+       that read decisions near zero run at reltol 1e-6 (design failure note on the comparator's
+       wrong sign at small inputs).
+     - Comparator bench, a +-300 mV to +-0.25 mV staircase both ways read on the latched Q after
+       every strobe, with the rows comparator_wrong_decisions (0 at every corner) and
+       comparator_delay (1.6 to 4.8 ns). The threshold fit reads 0 mV with no strobe against it.
+       The loop benches still run at the default tolerance, so their decisions within some mV of
+       zero are set by the step control.
+   * - U2
+     - At ss_cold the transistors read 71.6 dB without noise (third harmonic -74.5 dBc) while the
+       model, whose input entered only through kin, read 80.4 dB on the same record.
+     - serious
+     - The model's fit takes the input's square and cube and the odd third-order terms that cross
+       the input with x1 and the bit, from dump runs at held x1 (design failure note on the model
+       without the input's cube). The cube came from the OTA's second stage, which the DAC packets
+       cut off at ss_cold; it now runs at twice its current (design failure note on the input path
+       at ss_cold).
+     - model and model_sine at every corner. The transistor sine runs of the circuit as it stands
+       were started and stopped unfinished (signoff/pending, transistor_sndr and
+       transistor_sndr_ss_cold).
+   * - U4
+     - Records, captions and plots named run folders by absolute paths of the machine.
+     - moderate
+     - A record names a run folder inside the project or is refused (arlem.datasheet), and the
+       records were made again under build/.
+     - pytest (a folder outside the project is refused), doc/records.
+   * - U5
+     - The analog configuration of the drawn frontend cannot pass while the blocks that its
+       benches use are undrawn.
+     - serious
+     - signoff/arlem_bias.toml and signoff/arlem_gmc.toml run the locked rows of the bias and the
+       gm-C stage, and make check runs every configuration. Each row stands in signoff/pending
+       with its schematic figure until its blocks are drawn.
+     - signoff run of every configuration. Open until the blocks are drawn.
+   * - V1
+     - gmc_loop opened the common-mode loop by instantiating arlem_gmc_core and arlem_gmc_cmfb,
+       which one flat extracted arlem_gmc would not supply.
+     - serious
+     - arlem_gmc_core and arlem_gmc_cmfb are the leaf cells, each in its own file with NCM on a
+       pin, listed in every configuration, and arlem_gmc is the level above that the decks include.
+     - gmc_loop: 116.8 to 117.6 deg, as before the split.
+   * - V2
+     - arlem_bias took the parameter lset, which an extracted cell cannot take.
+     - serious
+     - The cell fixes its reference resistor at 118 um. The injection-against-bias record runs on a
+       schematic copy with the resistor swept, made by mk/datasheet.mk, and says so.
+     - injection at tt, 0.0130 % before and after; the records' source line.
