@@ -67,17 +67,20 @@ What is left of the plain mean error is the window term, the first integrator's 
 
 `make sine-typ` runs the whole modulator on transistors at tt with a -6 dBFS sine of the corner's full scale (9 cycles in 8192 periods, 2.8125 kHz) after 256 periods of settling, and reads SNDR from a Hann-windowed FFT with the noise of the whole 10 Hz to 10 kHz band counted, the bins under DC and the tone's lobe filled from their neighbours. hd2_dbc and hd3_dbc beside it are the power in each harmonic's lobe over the tone's, read where the harmonic folds to if it lies above half the rate. The readout gives -70.00 and -80.00 dBc for a sine with those harmonics, and passes harmonics of -60 and -65 dBc at the input of an ideal second-order loop within 0.6 dB on both record lengths. The same measurement reads a sine with white noise of known 80 dB SNDR as 79.5 dB, and the designed loop's own model on the same input and window as 84.5 dB (85.2 dB on a record 16 times longer). A deck that runs past 488 us with both clocks writes CLK_FS as a behavioural source (design failure note on coinciding clock breakpoints).
 
-The two runs below are from the schematic of the circuit before the DAC's inverted unit, the drawn core and the 25 kOhm Miller zero resistor (run folders build/work/sine/CORNER/spec/sine/CORNER), and have not been repeated on the circuit as it stands, so the row stays in signoff/pending.
+No transistor sine run of the circuit as it stands has been completed. Runs of 4096 periods after 256 of settling (5 cycles, `make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5`, and the same at ss_cold, run folders build/sine/tt-4096 and build/sine/ss_cold-4096) were started on the circuit with the repaired comparator and stopped after about 300 periods. On a machine shared with other runs they took 5.6 to 6.1 CPU-seconds a period, about 7 CPU-hours a record, against about 2 on an idle core. Both rows stay in signoff/pending.
 
-| | tt | ss_cold |
-|---|---|---|
-| SNDR, transistors | 83.8 dB | 71.9 dB |
-| with the thermal noise estimate added | 79.8 dB (28.9 uV) | 71.5 dB (33.1 uV) |
-| designed loop's model, same input and window | 84.5 dB | 84.5 dB |
-| peaks of x1, x2 and the virtual ground | 0.562 V, 0.717 V, 97 mV | 0.606 V, 0.745 V, 118 mV |
-| CPU time | 3.1 h | 3.1 h |
+The runs below are the last complete ones. The first two are from the schematic of the circuit before the DAC's inverted unit, the drawn core and the 25 kOhm Miller zero resistor (run folders build/work/sine/CORNER/spec/sine/CORNER). The third is a run of the review of the design at ss_cold on the drawn core before the comparator repair and the OTA's second stage at twice its current, on 5 cycles in 4096 periods, given here as read and not repeated.
 
-At tt the transistors come within 0.7 dB of the designed loop. At ss_cold a third harmonic at -72.4 dBc takes 12.6 dB. The gm-C's compression was ruled out (a loop model with the gm-C's measured curve at ss_cold reads 85.4 dB), and the first integrator, whose virtual ground carries a cubic term in x1 about 4 times that at tt, is the likely source, not yet proven. The -6 dBFS peak at ss_cold (0.629 V) lies outside the injection sweep's +-0.6 V.
+| | tt | ss_cold | ss_cold, review |
+|---|---|---|---|
+| SNDR, transistors | 83.8 dB | 71.9 dB | 71.6 dB |
+| third harmonic | | -72.4 dBc | -74.5 dBc |
+| with the thermal noise estimate added | 79.8 dB (28.9 uV) | 71.5 dB (33.1 uV) | |
+| designed loop's model, same input and window | 84.5 dB | 84.5 dB | |
+| peaks of x1, x2 and the virtual ground | 0.562 V, 0.717 V, 97 mV | 0.606 V, 0.745 V, 118 mV | 0.58 V, 0.75 V, 0.10 V |
+| CPU time | 3.1 h | 3.1 h | 2.5 h |
+
+The third harmonic at ss_cold came from the first integrator. Dump runs of the frontend with x1 and the input held apart carry a cube of the input at ss_cold that predicts -76 dBc at -6 dBFS, and runs with parts of the path made ideal placed it in the OTA's second stage. Each DAC packet asks up to 12 uA of one output at its start, and the second stage's 5.7 uA nmos at ss_cold was cut off for a time that the input current set. The second stage now runs at twice its current, with the Miller zero resistor and the common-mode mirror set to match (design failure note on the input path at ss_cold). The gm-C's compression had been ruled out before (a loop model with the gm-C's measured curve at ss_cold reads 85.4 dB).
 
 ### Real-number model
 
