@@ -126,7 +126,7 @@ Run the modulator at typical. It takes about 10 minutes on one core and ends in 
 
     make sim-typ
 
-Run the tests, then both sign-off configurations side by side, then print the pending list and make the datasheet from that run into build/datasheet.md:
+Run the tests, then every sign-off configuration in signoff/ (the modulator's beside the others, which run one after another), then print the pending list and make the datasheet from that run into build/datasheet.md:
 
     make check
 
@@ -136,7 +136,7 @@ Run the tests, then both sign-off configurations side by side, then print the pe
 | make injection | each period's charge against input, four slots and one, at tt |
 | make layout | draws arlem_frontend into build/layout (layout/README.md), `make layout-png` renders doc/layout.png |
 | make dc-sweep | the modulator at tt at five DC inputs over +-0.6 V (use -j3), outside CI |
-| make sine-typ | the whole modulator at tt with a -6 dBFS sine, 8192 periods after settling, outside CI |
+| make sine-typ, make sine-corner | the whole modulator at tt (or SINE_CORNER) with a -6 dBFS sine, 8192 periods after settling (or SINE_PERIODS with SINE_CYCLES), outside CI |
 | make crossings, make block-mismatch | the block benches at the crossings of the ranges, and five mismatch samples of the OTA loop and the injection sweep, outside CI |
 | make blocks | the comparator's bench and a short d_cosim check of the sequencer |
 | make model | the real-number model's bench at tt: block runs, fit, and the SNDR at -6 dBFS |
