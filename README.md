@@ -16,36 +16,40 @@ The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is
 
 ## Results
 
-The first integrator with its DAC (arlem_frontend) is drawn, and every figure marked extracted was simulated on its extracted netlist (capacitance only) with the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. Every block bench takes its bias from the IP's own arlem_bias cell. The table gives the figures of the clean-clone run of `.ci/run` (`signoff run` of both configurations, run folders build/signoff/arlem and build/signoff/arlem_frontend). The margin is the worst corner's distance to the limit as a share of the limit. The rows marked model come from the real-number model, fitted at each corner from block runs of the extracted core. doc/datasheet.md was made by `make datasheet` from the values of the same run.
+The first integrator with its DAC (arlem_frontend) is drawn, and every figure marked extracted was simulated on its extracted netlist (capacitance only) with the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. Every block bench takes its bias from the IP's own arlem_bias cell. The margin is the worst corner's distance to the limit as a share of the limit. The rows marked model come from the real-number model, fitted at each corner from block runs of the extracted core.
+
+The circuit changed in three places since the last clean-clone CI run: the comparator (equal buffers, a NAND latch and a 0.42/1 tail), the OTA's second stage at twice its current, and the common-mode sense's feed-forward capacitors at 0.2 pF. The OTA loop, noise and comparator rows below come from block runs of the circuit as it stands (`signoff sim signoff/arlem.toml ota_loop noise --corner CORNER --out build/work/final/blocks_CORNER`, and the comparator bench in build/work/comparator/bench_CORNER of a copy of the project at the comparator repair). The rows marked earlier circuit are those of the last clean-clone CI run (run folders build/signoff/arlem and build/signoff/arlem_frontend), before the three changes, and have not been repeated on a clean clone since. The injection figures of the circuit with the second-stage repair alone are in the design failure note on the input path at ss_cold (0.012, 0.0023 and 0.057 %). The model rows come from the model bench on the circuit before the second-stage repair (build/work/model2/model_CORNER and build/work/model/model_ff_hot, copies of the project). doc/datasheet.md was made by `make datasheet` from the last clean-clone CI run and has not been made again.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
-| modulator_mean_typical, mean error at +0.4 V over 256 periods | at most 2 % FS | 0.60 | | | 70 % | extracted core |
-| modulator_mean | at most 2 % FS | 0.60 | 0.24 | 0.67 | 66 % | extracted core |
-| modulator_mean_mismatch, five fixed-seed samples | at most 2 % FS | 0.09 to 0.64 | | | 68 % | extracted core |
-| gain error from the corrected mean (no row, target 1 %) | | +0.35 % | -0.08 % | +0.36 % | | extracted core |
-| supply_power | at most 180 uW | 98.9 | (49.3) | (162.6) | 45 % | extracted core |
-| injection_nonlinearity, four slots | at most 0.1 % | 0.013 | 0.019 | 0.062 | 38 % | extracted core |
-| one slot (SINGLE), for comparison | | 0.014 | 0.128 | 0.064 | | extracted core |
-| ota_phase_margin | at least 55 deg | 83.0 | 78.3 | 77.9 | 42 % | extracted core |
-| ota_cm_phase_margin | at least 45 deg | 70.4 | 57.9 | 69.2 | 29 % | extracted core |
+| modulator_mean_typical, mean error at +0.4 V over 256 periods | at most 2 % FS | 0.60 | | | 70 % | extracted core, earlier circuit |
+| modulator_mean | at most 2 % FS | 0.60 | 0.24 | 0.67 | 66 % | extracted core, earlier circuit |
+| modulator_mean_mismatch, five fixed-seed samples | at most 2 % FS | 0.09 to 0.64 | | | 68 % | extracted core, earlier circuit |
+| gain error from the corrected mean (no row, target 1 %) | | +0.35 % | -0.08 % | +0.36 % | | extracted core, earlier circuit |
+| supply_power | at most 180 uW | 98.9 | (49.3) | (162.6) | 45 % | extracted core, earlier circuit |
+| injection_nonlinearity, four slots | at most 0.1 % | 0.013 | 0.019 | 0.062 | 38 % | extracted core, earlier circuit |
+| one slot (SINGLE), for comparison | | 0.014 | 0.128 | 0.064 | | extracted core, earlier circuit |
+| ota_phase_margin | at least 55 deg | 96.0 | 96.0 | 89.1 | 62 % | extracted core |
+| ota_cm_phase_margin | at least 45 deg | 74.4 | 71.5 | 71.3 | 58 % | extracted core |
 | gmc_cm_phase_margin | at least 45 deg | 117.6 | 116.8 | 117.6 | 160 % | schematic |
-| input_noise, 10 Hz to 10 kHz, estimate | at most 30 uV rms | 28.9 | (33.2) | (24.3) | 4 % | extracted core, .noise |
+| input_noise, 10 Hz to 10 kHz, estimate | at most 30 uV rms | 27.9 | (32.3) | (23.3) | 7 % | extracted core, .noise |
 | bias_startup, 100 us and 1 ms ramps | at most 10 us | 0 | 0 | 0 | | schematic |
 | bias_startup_fast, 1 us ramp (project row) | at most 10 us | 0.46 | 0.78 | 0.62 | 92 % | schematic |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus |
 | DRC, LVS, extraction of arlem_frontend | zero errors, match | pass | | | | layout |
-| model_sndr, -6 dBFS, noise included, eight seeds | at least 72 dB | 79.4 | 79.2 | 78.0 | 8.3 % | model |
-| model_sndr_stretch (gates nothing) | at least 78 dB | 79.4 | 79.2 | 78.0 | missed at ff_hot by 0.004 dB | model |
-| model_agreement, mean at +0.4 V over 256 periods | at most 1.5 % FS | 0 | 0.78 | 0 | 48 % | model and extracted core |
+| comparator_wrong_decisions, staircase of +-300 to +-1 mV (project row) | 0 strobes | 0 | 0 | 0 | | schematic |
+| comparator_delay, 1 mV on the latched output (project row) | at most 30 ns | 2.49 | 4.81 | 1.63 | 84 % | schematic |
+| model_sndr, -6 dBFS, noise included, eight seeds | at least 72 dB | 78.8 | 76.5 | 77.9 | 6.3 % | model, before the second-stage repair |
+| model_sndr_stretch (gates nothing) | at least 78 dB | 78.8 | 76.5 | 77.9 | missed at ss_cold and ff_hot | model, before the second-stage repair |
+| model_agreement, mean at +0.4 V over 256 periods | at most 1.5 % FS | 0 | 0.78 | 0 | 48 % | model and extracted core, earlier circuit |
 | sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 3.207, 0.105 | | | | routed, OpenROAD |
 | sequencer_route | 0 violations | 0 | | | | routed, OpenROAD |
 
-The rows of the configuration of kind analog (signoff/arlem_frontend.toml) give the same OTA and injection figures, but they stand in signoff/pending, because their benches bias and load the core with arlem_bias, arlem_gmc and arlem_comparator, which are not drawn. The comparator decides a 1 mV input in 1.6 to 4.8 ns over the corners, measured on its latched output (row comparator_delay, budget 30 ns). It decides every level of 1 mV and more of a +-300 mV staircase the right way at every corner (row comparator_wrong_decisions), at reltol 1e-6. At the default tolerance the transient's step error decides strobes within some mV of zero (design failure note on the comparator's wrong sign at small inputs).
+The rows of the configurations of kind analog (signoff/arlem_frontend.toml, signoff/arlem_bias.toml and signoff/arlem_gmc.toml) give the same OTA, injection, start-up and gm-C figures, but they stand in signoff/pending, because their benches use arlem_bias, arlem_gmc_core, arlem_gmc_cmfb and arlem_comparator, which are not drawn. The comparator decides a 1 mV input in 1.6 to 4.8 ns over the corners, measured on its latched output (row comparator_delay, budget 30 ns). It decides every level of 1 mV and more of a +-300 mV staircase the right way at every corner (row comparator_wrong_decisions), at reltol 1e-6. At the default tolerance the transient's step error decides strobes within some mV of zero (design failure note on the comparator's wrong sign at small inputs). Five mismatch samples at tt give the mended comparator offsets of 2.5 to 30 mV (build/work/comparator/bench_mismatch_tt), so wrong_decisions is judged at the corners only.
 
-The extracted OTA loop crosses at 16.4 MHz at tt, 8.3 MHz at ss_cold and 20.7 MHz at ff_hot. Full scale from the replicas is 1.019 V, 1.258 V and 0.798 V. The supply row is judged at tt only, the other corners are shown in parentheses, and so is the noise row, whose estimate is printed at every corner for the model. The noise row is an estimate: .noise with the DAC held, every share other than R1 scaled by 1 + Vfs/Vref (2.27 at tt), plus the DAC's kT/C term of 10.3 uV. The OTA's flicker noise (its second stage, loads and input pair) sets most of it, so the noise row keeps only 4 % of margin. Larger second-stage devices gained 1.6 uV and cost phase margin at ff, so they were not kept.
+The extracted OTA loop crosses at 21.6 MHz at tt, 11.5 MHz at ss_cold and 27.2 MHz at ff_hot. Full scale from the replicas is 1.019 V, 1.258 V and 0.798 V. The supply row is judged at tt only, the other corners are shown in parentheses, and so is the noise row, whose estimate is printed at every corner for the model. The noise row is an estimate: .noise with the DAC held, every share other than R1 scaled by 1 + Vfs/Vref (2.27 at tt), plus the DAC's kT/C term of 10.3 uV. The OTA's flicker noise (its second stage, loads and input pair) sets most of it. The second stage at twice its width took 1 uV off at tt.
 
-The four-slot DAC shows in the virtual-ground excursion, 87 mV differential at tt against 275 mV for one dump of all four units, and in the linearity where the OTA is slowest: at ss_cold one slot gives 0.128 % of full charge, over the 0.1 % limit, against 0.019 % for four slots. At tt and ff_hot both modes are alike, and the bow that remains comes from the OTA's finite gain over the x1 swing. The injection bench repeats its null point with a smaller step limit, and the two differ by about 0.001 % of full charge, the sweep's numerical floor.
+The four-slot DAC shows in the virtual-ground excursion, 87 mV differential at tt against 275 mV for one dump of all four units on the earlier circuit, and 64 mV with the second stage at twice its current. In the earlier circuit it also showed in the linearity where the OTA is slowest: at ss_cold one slot gave 0.128 % of full charge, over the 0.1 % limit, against 0.019 % for four slots. With the second stage at twice its current one slot gives 0.024 % and four slots 0.0023 % there (design failure note on the input path at ss_cold). At tt and ff_hot both modes are alike, and the bow that remains comes from the OTA's finite gain over the x1 swing. The injection bench repeats its null point with a smaller step limit, and the two differ by about 0.001 % of full charge, the sweep's numerical floor.
 
 The gain error of the DAC and each of its terms are described in doc/gain_error.md. The start-up delay after a 1 us supply ramp is held by the project's own row bias_startup_fast at the locked 10 us.
 
@@ -108,7 +112,9 @@ The first integrator's dump runs hold the input apart from x1, and at ss_cold th
 
 The transistor run of `make sine-typ` at tt (9 cycles in 8192 periods) read 83.8 dB without noise and 79.8 dB with the input noise, on the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor. At ss_cold a transistor run of 5 cycles in 4096 periods read 71.6 dB without noise with a third harmonic of -74.5 dBc, so the model now carries most of that harmonic but not all of the SNDR: with the harmonic taken out, the transistor run holds about -74.7 dBc of other noise and distortion in band, the model less than -85 dBc. The ideal second-order loop's own lobes read -83 to -100 dBc at -6 dBFS on these records, so a harmonic below about -85 dBc is the loop's floor rather than distortion. On 5 cycles in 4096 periods no free bin lies below the tone, the bins under it are filled from the two above, and the SNDR of the ideal loop reads 0.8 dB low against a fitted sine.
 
-The stretch row of 78 dB holds at tt and is missed at ss_cold (75.1 dB), where the input's cube sets it, and at ff_hot (77.9 dB), within the spread between seeds. It gates nothing. At ff_hot the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
+The fit then took the odd third-order terms that cross the input with x1 and with the bit (charge_square, charge_x1, kin_x1x1 and kin2_x1), from eight more dump runs at x1 held at +-0.3 V. On the same circuit the dump fit's residual falls to 6.5 uV at ss_cold and 17.8 uV at tt. model_sine on 5 cycles in 4096 periods reads 74.9 dB with HD3 -74.7 dBc at ss_cold and 79.5 dB with HD3 -82.3 dBc at tt, and the model bench 76.5 dB at ss_cold and 78.8 dB at tt with the input noise (77.1 and 81.1 dB without), from `signoff sim signoff/arlem.toml model_sine --corner CORNER -D sine_periods=4096 -D sine_cycles=5 --out build/work/model2/sine_CORNER_4096` and `signoff sim signoff/arlem.toml model --corner CORNER --out build/work/model2/model_CORNER` in a copy of the project. At ss_cold the model and the review's transistor run are 3.3 dB apart on that record with matching third harmonics. All of these are of the circuit before the OTA's second stage went to twice its current, and the model has not been run at ff_hot with the cross terms. The dump runs read x1 45 ns after the input's step, while the OTA still lags it, so the input terms hold part of the bench's step response (signoff/pending, model_fit_input_step).
+
+The stretch row of 78 dB is missed at ss_cold (76.5 dB with the cross terms), where the input's cube sets it, and at ff_hot (77.9 dB with the square and cube only), within the spread between seeds. It gates nothing. At ff_hot the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
 
 The bench model_agreement runs the same fit, then the transistor modulator at +0.4 V from reset, and starts the model from the transistor run's x1, y and bit at the first strobe. Over the same 256 periods the means differ by 0, 0.78 and 0 % FS at tt, ss_cold and ff_hot (one bit in 256 is 0.78 %), against the 1.5 % of its row. These come from the block and transistor runs of `signoff sim signoff/arlem.toml model_agreement --corner CORNER`, fitted again with the gm-C deck as it stands after the change in the design failure note on the model stuck after reset. Before it, the model stuck at +1 from ff_hot's reset state.
 
@@ -152,7 +158,9 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and 
 
 ## CPU time
 
-Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` with an empty HOME took 36 minutes on 8 cores (178 CPU-minutes in the first such run), with both configurations side by side, which is over the 30 minutes aimed at. Most of it is the eleven transistor modulator runs (three corners and five mismatch samples for the modulator rows, three more inside model_agreement) on the extracted core. The model benches and the model fault take about 55 CPU-minutes of it, and one more core ran a transistor sine run during that CI run.
+Measured on this machine, one thread per ngspice run. The last clean-clone `.ci/run` that finished, with an empty HOME, took 36 minutes on 8 cores (178 CPU-minutes in the first such run), with both configurations of that time side by side, which is over the 30 minutes aimed at. Most of it is the eleven transistor modulator runs (three corners and five mismatch samples for the modulator rows, three more inside model_agreement) on the extracted core. The model benches and the model fault take about 55 CPU-minutes of it.
+
+No clean-clone run of the circuit as it stands has finished yet. Three were stopped on a machine shared with other simulations, where the injection bench ran past its 20 minutes and the model bench past its 15. Those time-outs are now 45 and 40 minutes, and model_agreement's 75. Two modulator runs at tt side by side on an otherwise quiet machine reached 18.3 us of simulated time with the OTA's second stage at twice its current and 17.7 us without it in the same 190 s (run folders build/speed of two copies of the project, stopped there), so the second-stage repair costs no simulation time. Both are about twice as slow a period as the earlier circuit's modulator run, and the cause has not been found. The dump fit of the model bench gained eight runs of 16 to 20 CPU-seconds each, and the comparator bench runs at reltol 1e-6 in about 30 s.
 
 | bench | CPU time per corner |
 |---|---|
@@ -163,11 +171,11 @@ Measured on this machine, one thread per ngspice run. The clean-clone `.ci/run` 
 | startup (three ramps) | 12 s |
 | make layout, then DRC, LVS and extraction | 2 s, then 11, 2 and 2 s |
 | sequencer (Icarus) | 2 s |
-| model (block runs 2.8 min, Verilator build 11 s, nine records of 66560 periods) | 3.1 min |
+| model (block runs 2.8 min before the eight held-x1 dump runs, Verilator build 11 s, nine records of 66560 periods) | 3.1 min on the earlier circuit |
 | model_agreement (the same fit, then 272 periods of the transistor modulator) | 11.3 min at tt |
 | fault gmc_zero_resistor_short (model at every corner) | 3.1 min |
 | flow (OpenROAD, sky130hd, both Liberty corners) | 1.5 min, once |
-| sine (make sine-typ, outside CI) | 3.1 h |
+| sine (make sine-typ, outside CI) | 3.1 h for 8448 periods on the earlier schematic; about 2 CPU-s a period on an idle core and 5.6 to 6.1 on a shared one with the drawn core |
 
 ## Layout
 
