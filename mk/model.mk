@@ -1,11 +1,11 @@
 # real-number model. make model runs the model bench at tt (fit from block runs, then the SNDR at
 # -6 dBFS). make model-curve, outside CI, records the SNDR against input level at tt and at the
-# corner of the lowest model_sndr (ff_hot), and the spectrum at tt, into doc/records.
+# corner of the lowest model_sndr (ss_cold), and the spectrum at tt, into doc/records.
 SIGNOFF      ?= signoff
 CONFIG       ?= signoff/arlem.toml
 PYTHON       ?= python3
 MODEL_DIR    ?= build/model
-MODEL_WORST  ?= ff_hot
+MODEL_WORST  ?= ss_cold
 
 .PHONY: model model-curve
 

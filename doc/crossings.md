@@ -4,14 +4,14 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 ## OTA loop in the integrator (ota_loop)
 
-The first crossing runs on the extracted core found the differential margin at 55.0 deg and the common-mode margin at 36 deg with the passives low (design failure note on the OTA loops at ss_cold with passives low). The Miller zero resistor is now 25 kOhm. The figures below are from that OTA, made by `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0` on a copy of the project with the layout redrawn. The common-mode margin with the passives low stays under its 45 deg and is listed in signoff/pending.
+The first crossing runs on the extracted core found the differential margin at 55.0 deg and the common-mode margin at 36 deg with the passives low (design failure note on the OTA loops at ss_cold with passives low). The Miller zero resistor then went to 25 kOhm, and the common-mode margin with the passives low stayed at 39.0 deg. With the OTA as it stands (second stage at twice its current, Miller zero resistor 17.6 kOhm, feed-forward capacitors of 0.2 pF), `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0 --out build/work/final/ota_loop_CROSSING` with the layout redrawn gives:
 
 | crossing | unity gain (MHz) | phase margin (deg) | cm phase margin (deg) |
 |---|---|---|---|
-| ss, -40 C, 1.62 V | 8.27 | 78.3 | 57.9 |
-| ff, 85 C, 1.62 V | 17.5 | 78.0 | 69.1 |
-| ss, -40 C, 1.62 V, passives low | 11.5 | 65.6 | 39.0 |
-| ff, 85 C, 1.62 V, passives high | 15.7 | 87.2 | 74.5 |
+| ss, -40 C, 1.62 V | 11.5 | 96.0 | 71.5 |
+| ff, 85 C, 1.62 V | 22.3 | 89.5 | 70.9 |
+| ss, -40 C, 1.62 V, passives low | 16.7 | 84.4 | 55.2 |
+| ff, 85 C, 1.62 V, passives high | 19.0 | 100.1 | 78.3 |
 
 ## Injection and modulator (injection, modulator)
 
