@@ -64,7 +64,7 @@ Extracted arlem_frontend, bias, gm-C and comparator from their schematics. Befor
 
 The differential margins grow because the zero now lies where it did with a faster second pole. The common-mode loop loses 9 to 10 deg at tt and ff_hot, where the mirror's gain into the outputs is twice what it was, and 1 deg at ss_cold. The input noise falls by 1 uV at tt because the second stage's flicker noise, referred to the input, falls with its area.
 
-The table above is of the repair alone. The project also carries the common-mode sense's feed-forward capacitors at 0.2 pF (design failure note on the OTA loops at ss_cold with passives low), and with both the extracted OTA loop gives 96.0/74.4, 96.0/71.5 and 89.1/71.3 deg (differential/common mode) at tt, ss_cold and ff_hot, and 84.4/55.2 deg at the crossing with passives low (`signoff sim signoff/arlem.toml ota_loop noise --corner CORNER --out build/work/final/blocks_CORNER` and `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0 --out build/work/final/ota_loop_CROSSING`). The input noise is 27.9, 32.3 and 23.3 uV. The README gives the modulator and injection rows of the clean-clone CI run.
+The table above is of the repair alone. The project also carries the common-mode sense's feed-forward capacitors at 0.2 pF (design failure note on the OTA loops at ss_cold with passives low), and with both the extracted OTA loop gives 96.0/74.4, 96.0/71.5 and 89.1/71.3 deg (differential/common mode) at tt, ss_cold and ff_hot, and 84.4/55.2 deg at the crossing with passives low (`signoff sim signoff/arlem.toml ota_loop noise --corner CORNER --out build/work/final/blocks_CORNER` and `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0 --out build/work/final/ota_loop_CROSSING`). The input noise is 27.9, 32.3 and 23.3 uV. The modulator, supply and model rows of the circuit as it stands have not yet come from a clean-clone run.
 
 ## Commands and run folders
 
