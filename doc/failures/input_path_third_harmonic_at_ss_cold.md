@@ -12,7 +12,7 @@ A transistor run of the whole modulator at ss_cold (ss, -40 C, 1.62 V, res and c
 | second stage (nmos = pmos load) | 14.5 uA | 5.7 uA |
 | error amplifier pair of the cmfb | 1.14 / 0.79 uA | 0.50 / 0.83 uA |
 
-A one-window run at ss_cold (four-slot dumps of bit 0 at vin = +0.6 V, schematic, build/work/inputpath/wave) shows one nmos at 0.3 uA for about 25 ns of each packet while the other peaks at 19.5 uA, the input pair steered from 3.2/3.2 to 0.8/6.1 uA, and the virtual ground at 100 mV differential. The input's own current (1.2 uA a side at 0.6 V) already takes the first nmos from 5.7 to 5 uA before the packet, so the length of the cut-off, and with it the virtual ground's excursion, the settling of the unit and the charge left on it, follow the input. At tt the stage carries 14.5 uA against the same 12 uA and stays on.
+A one-window run at ss_cold (four-slot dumps of bit 0 at vin = +0.6 V, schematic, build/work/inputpath/wave) shows one nmos under 1 uA (down to 0.3 uA) for 29 ns of each packet while the other peaks at 19.5 uA, the input pair steered from 3.2/3.2 to 0.8/6.1 uA, and the virtual ground at 100 mV differential. The input's own current (1.2 uA a side at 0.6 V) already moves the two nmos from 6.4/6.4 to 5.1/7.8 uA before the packet, so the length of the cut-off, and with it the virtual ground's excursion, the settling of the unit and the charge left on it, follow the input. At tt the stage carries 14.5 uA against the same 12 uA and stays on.
 
 The input resistors are not the cause in simulation: the kit's res_high_po model in ngspice is a linear resistor with linear capacitance to its third terminal (libs.tech/combined/continuous/models_resistors.spice; its voltage-coefficient terms are commented out, "to be verified in the future"), so R1's voltage coefficient and body effect are zero in every run here. The real device's voltage coefficient is not covered by any figure in this note.
 
@@ -33,9 +33,11 @@ Read from before the step, the windows give at ss_cold (extracted core unless ma
 | schematic, second-stage nmos w 2.4 (and cmfb diode w 1) | -104.3 | -98.5 | -106.2 | -99.3 | -96.4 |
 | as drawn after the fix | -98.8 | -97.8 | -108.7 | -105.7 | -96.2 |
 
-Each part is taken with the others made linear; the parts of one case add with their signs, so they do not sum in dB. The OTA carries the cubic: a linear OTA with the same speed takes it 30 dB down, while ideal dac switches leave most of it (the virtual ground's peak grows from 93 to 121 mV with their faster packets). A first-stage tail at twice the width (w 48) was also tried: it lifts the first-stage outputs until the second stage and the cmfb leave their range (-29 dBc), so it is no repair. At tt the same windows give -105.1 dBc (fit -91.5; -93.1 with x1 read at 60 ns, as the model's fit found) before the fix and -114.6 dBc (fit -94.7) after.
+Each part is taken with the others made linear; the parts of one case add with their signs, so they do not sum in dB. The fit column scatters more than m(vin), because its x1 terms take up part of the input's effect differently in each case; m(vin) is the figure the table is read by. The OTA carries the cubic: a linear OTA with the same speed takes it 30 dB down, while ideal dac switches leave most of it (their faster packets raise the virtual ground's peak at zero input from 94 to 113 mV). The virtual ground's peak at zero input is 85 mV as drawn before the fix and 58 mV after. A first-stage tail of twice the width (w 48) with the loads, the second stage and the cmfb left as they were threw the OTA out of its operating range (-29 dBc) and was not pursued: doubling the first stage would mean resizing its loads, degeneration and load resistors as well. At tt the same windows give -105.1 dBc (fit -91.5; -93.1 with x1 read at 60 ns, as the model's fit found) before the fix and -114.6 dBc (fit -94.7) after.
 
-**Dc transfer of the whole modulator** (build/work/inputpath/tools/dcsweep.py). The windows hold x1 at one state. The loop's own static transfer comes from the modulator bench's deck (benches/modulator.sp as signoff composes it at ss_cold, extracted core) run at dc inputs for 384 periods after the 17th strobe, printing x1 at one phase and the bit of every period. The first integrator's charge balance over periods a to b gives y = (1 - 2 mean bit) - (x1(b) - x1(a)) / (N c) = -(kin vin + mean error) / c exactly, with c the charge of one period in x1 (0.26 V); the ends are chosen with the same bits around them and x1 within a few mV, so neither c nor the partial dump at the ends matters. y against vin gives the loop's third harmonic at -6 dBFS. These runs were started before and after the repair but were stopped unfinished, so they give no figure here.
+**Dc transfer of the whole modulator** (build/work/inputpath/tools/dcsweep.py). The windows hold x1 at one state. The loop's own static transfer comes from the modulator bench's deck (benches/modulator.sp as signoff composes it at ss_cold, extracted core) run at dc inputs for 384 periods after the 17th strobe, printing x1 at one phase and the bit of every period. The first integrator's charge balance over periods a to b gives y = (1 - 2 mean bit) - (x1(b) - x1(a)) / (N c) = -(kin vin + mean error) / c exactly, with c the charge of one period in x1 (0.26 V); the ends are chosen with the same bits around them and x1 within a few mV, so neither c nor the partial dump at the ends matters. y against vin gives the loop's third harmonic at -6 dBFS.
+
+No figure of this measure is given yet: its runs before and after the fix (build/work/inputpath/dc/killed_ss_cold_base, killed_ss_cold_after) were stopped on the shared machine before they ended, and a sine run on transistors at ss_cold with the fix has not been made, so the loop's own third harmonic after the fix stands on the windows and the injection bench only.
 
 ## Fix
 
@@ -62,9 +64,11 @@ Extracted arlem_frontend, bias, gm-C and comparator from their schematics. Befor
 | residue_pct at zero input | / 0.16 | 1.49 (this work) / 1.10 | / 0.019 |
 | input_noise (max 30 uV at tt) | 28.9 / 27.9 | (33.2 / 32.3) | (24.3 / 23.3) |
 
+Not measured after the fix: supply_power and modulator_mean (the modulator bench at each corner), whose runs were stopped on the shared machine as the dc transfer's were. From the operating points the second stage draws 2 x 16.6 uA more at tt, which puts the supply at about 99 + 60 = 159 uW against the 180 uW limit; the four-slot residue at ss_cold fell from 1.49 to 1.10 %, which moves the dac's gain there by about 0.4 %, about 0.13 % of full scale at the bench's +0.4 V, against the 2 % limit of modulator_mean and its 0.24 % before.
+
 The differential margins grow because the zero now lies where it did with a faster second pole. The common-mode loop loses 9 to 10 deg at tt and ff_hot, where the mirror's gain into the outputs is twice what it was, and 1 deg at ss_cold. The input noise falls by 1 uV at tt because the second stage's flicker noise, referred to the input, falls with its area.
 
-The table above is of the repair alone. The project also carries the common-mode sense's feed-forward capacitors at 0.2 pF (design failure note on the OTA loops at ss_cold with passives low), and with both the extracted OTA loop gives 96.0/74.4, 96.0/71.5 and 89.1/71.3 deg (differential/common mode) at tt, ss_cold and ff_hot, and 84.4/55.2 deg at the crossing with passives low (`signoff sim signoff/arlem.toml ota_loop noise --corner CORNER --out build/work/final/blocks_CORNER` and `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0 --out build/work/final/ota_loop_CROSSING`). The input noise is 27.9, 32.3 and 23.3 uV. The modulator, supply and model rows of the circuit as it stands have not yet come from a clean-clone run.
+The table above is of the repair alone. The project also carries the common-mode sense's feed-forward capacitors at 0.2 pF (design failure note on the OTA loops at ss_cold with passives low), and with both the extracted OTA loop gives 96.0/74.4, 96.0/71.5 and 89.1/71.3 deg (differential/common mode) at tt, ss_cold and ff_hot, and 84.4/55.2 deg at the crossing with passives low (`signoff sim signoff/arlem.toml ota_loop noise --corner CORNER --out build/work/final/blocks_CORNER` and `signoff sim mk/crossings.toml ota_loop --corner CROSSING --samples 0 --out build/work/final/ota_loop_CROSSING`). The input noise is 27.9, 32.3 and 23.3 uV. The modulator, supply and model rows of the circuit as it stands have not yet come from a clean-clone run. The scripts named below are scratch files of that copy and are not part of the project.
 
 ## Commands and run folders
 
