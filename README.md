@@ -18,7 +18,7 @@ The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is
 
 The first integrator with its DAC (arlem_frontend) is drawn, and every figure marked extracted was simulated on its extracted netlist (capacitance only) with the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. Every block bench takes its bias from the IP's own arlem_bias cell. The margin is the worst corner's distance to the limit as a share of the limit. The rows marked model come from the real-number model, fitted at each corner from block runs of the extracted core.
 
-The circuit changed in three places since the last clean-clone CI run: the comparator (equal buffers, a NAND latch and a 0.42/1 tail), the OTA's second stage at twice its current, and the common-mode sense's feed-forward capacitors at 0.2 pF. The OTA loop, noise and comparator rows below come from block runs of the circuit as it stands (`signoff sim signoff/arlem.toml ota_loop noise --corner CORNER --out build/work/final/blocks_CORNER`, and the comparator bench in build/work/comparator/bench_CORNER of a copy of the project at the comparator repair). The rows marked earlier circuit are those of the last clean-clone CI run (run folders build/signoff/arlem and build/signoff/arlem_frontend), before the three changes, and have not been repeated on a clean clone since. The injection figures of the circuit with the second-stage repair alone are in the design failure note on the input path at ss_cold (0.012, 0.0023 and 0.057 %). The model rows come from the model bench on the circuit before the second-stage repair (build/work/model2/model_CORNER and build/work/model/model_ff_hot, copies of the project). doc/datasheet.md was made by `make datasheet` from the last clean-clone CI run and has not been made again.
+The circuit changed in three places since the last clean-clone CI run: the comparator (equal buffers, a NAND latch and a 0.42/1 tail), the OTA's second stage at twice its current, and the common-mode sense's feed-forward capacitors at 0.2 pF. The OTA loop, noise and comparator rows below come from block runs of the circuit as it stands (`signoff sim signoff/arlem.toml ota_loop noise --corner CORNER --out build/work/final/blocks_CORNER`, and the comparator bench in build/work/comparator/bench_CORNER of a copy of the project at the comparator repair). The rows marked earlier circuit are those of the last clean-clone CI run (run folders build/signoff/arlem and build/signoff/arlem_frontend), before the three changes, and have not been repeated on a clean clone since. The injection and layout rows come from `signoff run signoff/arlem_frontend.toml` in a clean-clone run of `.ci/run` on the circuit as it stands (run folder build/signoff/arlem_frontend), which ended in SIGNOFF OPEN. The same run's modulator configuration had not finished when it was stopped. The model rows come from the model bench on the circuit before the second-stage repair (build/work/model2/model_CORNER and build/work/model/model_ff_hot, copies of the project). doc/datasheet.md was made by `make datasheet` from the last clean-clone CI run and has not been made again.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
@@ -27,8 +27,8 @@ The circuit changed in three places since the last clean-clone CI run: the compa
 | modulator_mean_mismatch, five fixed-seed samples | at most 2 % FS | 0.09 to 0.64 | | | 68 % | extracted core, earlier circuit |
 | gain error from the corrected mean (no row, target 1 %) | | +0.35 % | -0.08 % | +0.36 % | | extracted core, earlier circuit |
 | supply_power | at most 180 uW | 98.9 | (49.3) | (162.6) | 45 % | extracted core, earlier circuit |
-| injection_nonlinearity, four slots | at most 0.1 % | 0.013 | 0.019 | 0.062 | 38 % | extracted core, earlier circuit |
-| one slot (SINGLE), for comparison | | 0.014 | 0.128 | 0.064 | | extracted core, earlier circuit |
+| injection_nonlinearity, four slots | at most 0.1 % | 0.012 | 0.0025 | 0.061 | 39 % | extracted core |
+| one slot (SINGLE), for comparison | | 0.012 | 0.021 | 0.062 | | extracted core |
 | ota_phase_margin | at least 55 deg | 96.0 | 96.0 | 89.1 | 62 % | extracted core |
 | ota_cm_phase_margin | at least 45 deg | 74.4 | 71.5 | 71.3 | 58 % | extracted core |
 | gmc_cm_phase_margin | at least 45 deg | 117.6 | 116.8 | 117.6 | 160 % | schematic |
@@ -36,7 +36,7 @@ The circuit changed in three places since the last clean-clone CI run: the compa
 | bias_startup, 100 us and 1 ms ramps | at most 10 us | 0 | 0 | 0 | | schematic |
 | bias_startup_fast, 1 us ramp (project row) | at most 10 us | 0.46 | 0.78 | 0.62 | 92 % | schematic |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | | | Icarus |
-| DRC, LVS, extraction of arlem_frontend | zero errors, match | pass | | | | layout |
+| DRC, LVS, extraction of arlem_frontend, planted MIM-plate fault | zero errors, match, caught | pass | | | | layout |
 | comparator_wrong_decisions, staircase of +-300 to +-1 mV (project row) | 0 strobes | 0 | 0 | 0 | | schematic |
 | comparator_delay, 1 mV on the latched output (project row) | at most 30 ns | 2.49 | 4.81 | 1.63 | 84 % | schematic |
 | model_sndr, -6 dBFS, noise included, eight seeds | at least 72 dB | 78.8 | 76.5 | 77.9 | 6.3 % | model, before the second-stage repair |
