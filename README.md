@@ -49,7 +49,7 @@ The rows of the configurations of kind analog (signoff/arlem_frontend.toml, sign
 
 The extracted OTA loop crosses at 21.6 MHz at tt, 11.5 MHz at ss_cold and 27.2 MHz at ff_hot. Full scale from the replicas is 1.019 V, 1.258 V and 0.798 V. The supply row is judged at tt only, the other corners are shown in parentheses, and so is the noise row, whose estimate is printed at every corner for the model. The noise row is an estimate: .noise with the DAC held, every share other than R1 scaled by 1 + Vfs/Vref (2.27 at tt), plus the DAC's kT/C term of 10.3 uV. The OTA's flicker noise (its second stage, loads and input pair) sets most of it. The second stage at twice its width took 1 uV off at tt.
 
-The four-slot DAC shows in the virtual-ground excursion, 87 mV differential at tt against 275 mV for one dump of all four units on the earlier circuit, and 64 mV with the second stage at twice its current. In the earlier circuit it also showed in the linearity where the OTA is slowest: at ss_cold one slot gave 0.128 % of full charge, over the 0.1 % limit, against 0.019 % for four slots. With the second stage at twice its current one slot gives 0.024 % and four slots 0.0023 % there (design failure note on the input path at ss_cold). At tt and ff_hot both modes are alike, and the bow that remains comes from the OTA's finite gain over the x1 swing. The injection bench repeats its null point with a smaller step limit, and the two differ by about 0.001 % of full charge, the sweep's numerical floor.
+The four-slot DAC shows in the virtual-ground excursion, 87 mV differential at tt against 275 mV for one dump of all four units on the earlier circuit, and 64 mV with the second stage at twice its current. In the earlier circuit it also showed in the linearity where the OTA is slowest: at ss_cold one slot gave 0.128 % of full charge, over the 0.1 % limit, against 0.019 % for four slots. With the second stage at twice its current one slot gives 0.021 % and four slots 0.0025 % there (design failure note on the input path at ss_cold, and the clean-clone run of the frontend). At tt and ff_hot both modes are alike, and the bow that remains comes from the OTA's finite gain over the x1 swing. The injection bench repeats its null point with a smaller step limit, and the two differ by about 0.001 % of full charge, the sweep's numerical floor.
 
 The gain error of the DAC and each of its terms are described in doc/gain_error.md. The start-up delay after a 1 us supply ramp is held by the project's own row bias_startup_fast at the locked 10 us.
 
