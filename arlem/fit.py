@@ -20,7 +20,7 @@ import numpy as np
 from arlem.report import MeasurementError, parse_number, records
 
 PERIOD = 390.625e-9
-WINDOW = 540e-9
+WINDOW = 505e-9
 TAU = 15e-9
 DEGREE = 3
 INPUT_DEGREE = 3

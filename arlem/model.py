@@ -37,6 +37,7 @@ LEVEL_DBFS = -6.0
 AGREEMENT_SETTLE = 16
 # benches/sine.sp drives half of full scale
 SINE_LEVEL_DBFS = 20 * math.log10(0.5)
+PHASES = 16
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
@@ -285,23 +286,38 @@ def run_sine(periods, cycles, settle, level_dbfs):
     """The transistor sine bench's conditions: one record without noise, read as arlem.sine reads it.
 
     The same record without the cross terms, and without every input term but kin, shows what they bring.
+    One record's SNDR and third harmonic move by several dB with the tone's phase, because the loop's
+    own pattern falls differently into the few bins of the band, so each is also run at PHASES phases.
     """
     folder, header, netlist = environment()
     params = fitted(folder, header, netlist)
     image = build(folder)
+    # benches/sine.sp starts its sine with the settling periods, the model with the record
+    start = 2 * math.pi * cycles * settle / periods
+    amplitude = params["full_scale"] * 10 ** (level_dbfs / 20)
     readings = {}
     for name, model in (("fitted", params), ("uncrossed", dict(params, **CROSS_OFF)),
                         ("linear", dict(params, kin2=0.0, kin3=0.0, **CROSS_OFF))):
-        # benches/sine.sp starts its sine with the settling periods, the model with the record
-        bits = simulate(image, model, folder, periods=periods, settle=settle, sigma=0.0, cycles=cycles / periods,
-                        phase=2 * math.pi * cycles * settle / periods,
-                        amplitude=params["full_scale"] * 10 ** (level_dbfs / 20))
-        if np.all(bits == bits[0]):
-            raise MeasurementError(f"the record at {level_dbfs:.2f} dBFS is stuck at one level")
-        readings[name] = sine.band_sndr(bits, cycles), sine.harmonics(bits, cycles)
-    measured, distortion = readings["fitted"]
-    uncrossed, uncrossed_distortion = readings["uncrossed"]
-    linear, linear_distortion = readings["linear"]
+        records = []
+        for phase in start + 2 * math.pi * np.arange(PHASES) / PHASES:
+            bits = simulate(image, model, folder, periods=periods, settle=settle, sigma=0.0, cycles=cycles / periods,
+                            phase=phase, amplitude=amplitude)
+            if np.all(bits == bits[0]):
+                raise MeasurementError(f"the record at {level_dbfs:.2f} dBFS is stuck at one level")
+            records.append((sine.band_sndr(bits, cycles), sine.harmonics(bits, cycles)))
+        readings[name] = records
+    measured, distortion = readings["fitted"][0]
+    uncrossed, uncrossed_distortion = readings["uncrossed"][0]
+    linear, linear_distortion = readings["linear"][0]
+    phases = {name: ([reading["sndr_db"] for reading, _ in records], [harmonic[3] for _, harmonic in records])
+              for name, records in readings.items()}
+    spread = []
+    for name, suffix in (("fitted", ""), ("uncrossed", "_uncrossed"), ("linear", "_linear_input")):
+        sndrs, thirds = phases[name]
+        spread += [
+            figure(f"sndr{suffix}_phase_mean_db", power_mean_db(sndrs)),
+            figure(f"hd3{suffix}_phase_mean_dbc", -power_mean_db(-np.asarray(thirds))),
+        ]
     return fit_figures(params) + [
         figure("sndr_db", measured["sndr_db"]),
         figure("hd2_dbc", distortion[2]),
@@ -310,6 +326,9 @@ def run_sine(periods, cycles, settle, level_dbfs):
         figure("hd3_uncrossed_dbc", uncrossed_distortion[3]),
         figure("sndr_linear_input_db", linear["sndr_db"]),
         figure("hd3_linear_input_dbc", linear_distortion[3]),
+        *spread,
+        figure("sndr_phase_low_db", min(phases["fitted"][0])),
+        figure("sndr_phase_high_db", max(phases["fitted"][0])),
         figure("amplitude_dbfs", 20 * math.log10(measured["amplitude"])),
         figure("tone_hz", cycles * fit.RATE / periods),
         figure("periods", periods),

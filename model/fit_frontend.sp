@@ -4,8 +4,10 @@ fit of the first integrator, its dac and its ota for the real-number model
 * (vin), as in the injection bench, and with no dump at all (nodac). Then a current step into the
 * virtual ground with the dac idle, small for gm and large for slew.
 
-.param th=48.828125n tstart=100n
-.param vin=0 bit=0 nodac=0 xstart=0 istep=0 tstep0=400n
+* The input steps at 10 ns, and the OTA's tail behind that step lasts about 100 ns at ss_cold, so
+* x1 is read 5 ns before the first dump edge, 185 ns after the step.
+.param th=48.828125n tstart=200n
+.param vin=0 bit=0 nodac=0 xstart=0 istep=0 tstep0=500n
 .param td1={tstart + 2*th} td2={tstart + 4*th} td3={tstart + 6*th}
 .param vhi={vdd*bit*(1-nodac)} vlo={vdd*(1-bit)*(1-nodac)}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
@@ -79,16 +81,16 @@ while k < length(cvin)
   alterparam xstart = $&x
   alterparam istep = 0
   reset
-  tran 0.1n 600n 0 0.25n
+  tran 0.1n 700n 0 0.25n
   let x1 = v(x1p)-v(x1n)
-  meas tran x1start find x1 at=60n
-  meas tran x1end find x1 at=600n
+  meas tran x1start find x1 at=195n
+  meas tran x1end find x1 at=700n
   echo "fit_dump vin=$&v bit=$&b nodac=$&o x1start=$&x1start x1end=$&x1end"
   destroy all
   let k = k + 1
 end
 
-* current steps into the virtual ground with the dac idle, from 400 ns, after the last charge
+* current steps into the virtual ground with the dac idle, from 500 ns, after the last charge
 * switch edge
 alterparam vin = 0
 alterparam nodac = 1
@@ -96,14 +98,14 @@ alterparam xstart = 0
 foreach amp 0.5e-6 5e-6 20e-6
   alterparam istep = $amp
   reset
-  tran 0.1n 610n 0 0.25n
+  tran 0.1n 710n 0 0.25n
   let x1 = v(x1p)-v(x1n)
   let vg = v(vgp)-v(vgn)
-  meas tran x1b find x1 at=395n
-  meas tran vgb find vg at=395n
-  meas tran x1t120 find x1 at=520n
-  meas tran x1t200 find x1 at=600n
-  meas tran vgt200 find vg at=600n
+  meas tran x1b find x1 at=495n
+  meas tran vgb find vg at=495n
+  meas tran x1t120 find x1 at=620n
+  meas tran x1t200 find x1 at=700n
+  meas tran vgt200 find vg at=700n
   echo "fit_step istep=$amp x1b=$&x1b vgb=$&vgb x1t120=$&x1t120 x1t200=$&x1t200 vgt200=$&vgt200"
   destroy all
 end

@@ -112,7 +112,11 @@ The first integrator's dump runs hold the input apart from x1, and at ss_cold th
 
 The transistor run of `make sine-typ` at tt (9 cycles in 8192 periods) read 83.8 dB without noise and 79.8 dB with the input noise, on the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor. At ss_cold a transistor run of 5 cycles in 4096 periods read 71.6 dB without noise with a third harmonic of -74.5 dBc, so the model now carries most of that harmonic but not all of the SNDR: with the harmonic taken out, the transistor run holds about -74.7 dBc of other noise and distortion in band, the model less than -85 dBc. The ideal second-order loop's own lobes read -83 to -100 dBc at -6 dBFS on these records, so a harmonic below about -85 dBc is the loop's floor rather than distortion. On 5 cycles in 4096 periods no free bin lies below the tone, the bins under it are filled from the two above, and the SNDR of the ideal loop reads 0.8 dB low against a fitted sine.
 
-The fit then took the odd third-order terms that cross the input with x1 and with the bit (charge_square, charge_x1, kin_x1x1 and kin2_x1), from eight more dump runs at x1 held at +-0.3 V. On the same circuit the dump fit's residual falls to 6.5 uV at ss_cold and 17.8 uV at tt. model_sine on 5 cycles in 4096 periods reads 74.9 dB with HD3 -74.7 dBc at ss_cold and 79.5 dB with HD3 -82.3 dBc at tt, and the model bench 76.5 dB at ss_cold and 78.8 dB at tt with the input noise (77.1 and 81.1 dB without), from `signoff sim signoff/arlem.toml model_sine --corner CORNER -D sine_periods=4096 -D sine_cycles=5 --out build/work/model2/sine_CORNER_4096` and `signoff sim signoff/arlem.toml model --corner CORNER --out build/work/model2/model_CORNER` in a copy of the project. At ss_cold the model and the review's transistor run are 3.3 dB apart on that record with matching third harmonics. All of these are of the circuit before the OTA's second stage went to twice its current, and the model has not been run at ff_hot with the cross terms. The dump runs read x1 45 ns after the input's step, while the OTA still lags it, so the input terms hold part of the bench's step response (signoff/pending, model_fit_input_step).
+The fit then took the odd third-order terms that cross the input with x1 and with the bit (charge_square, charge_x1, kin_x1x1 and kin2_x1), from eight more dump runs at x1 held at +-0.3 V. On the same circuit the dump fit's residual falls to 6.5 uV at ss_cold and 17.8 uV at tt. model_sine on 5 cycles in 4096 periods reads 74.9 dB with HD3 -74.7 dBc at ss_cold and 79.5 dB with HD3 -82.3 dBc at tt, and the model bench 76.5 dB at ss_cold and 78.8 dB at tt with the input noise (77.1 and 81.1 dB without), from `signoff sim signoff/arlem.toml model_sine --corner CORNER -D sine_periods=4096 -D sine_cycles=5 --out build/work/model2/sine_CORNER_4096` and `signoff sim signoff/arlem.toml model --corner CORNER --out build/work/model2/model_CORNER` in a copy of the project. At ss_cold the model and the review's transistor run are 3.3 dB apart on that record with matching third harmonics. All of these are of the circuit before the OTA's second stage went to twice its current, and the model has not been run at ff_hot with the cross terms. Those dump runs read x1 45 ns after the input's step, while the OTA still lagged it, so the input terms held part of the bench's step response.
+
+The dump runs now read x1 from 185 ns after the input's step, where it has settled to within 0.02 mV of its ramp, to 700 ns (design failure note on the model fit read behind the input step). On the circuit as it stands the model bench then reads 78.9 dB at ss_cold and 78.3 dB at ff_hot with the input noise (81.1 and 81.2 dB without), from `signoff sim signoff/arlem.toml model --corner CORNER --out build/work/lead/model_CORNER`. At ss_cold the input's cube against kin is -4.1e-4 per V^2, whose third harmonic alone is -88.0 dBc, and the cross terms now take only 0.1 to 0.6 uV out of the dump fit's 11.5 uV residual.
+
+One record of 4096 periods reads several dB apart from the next with nothing changed but the tone's phase, because the loop's own pattern falls differently into the band's 16 bins. model_sine therefore runs each record at 16 phases as well and prints the power mean and the range. At ss_cold (`signoff sim signoff/arlem.toml model_sine --corner ss_cold -D sine_periods=4096 -D sine_cycles=5 --out build/work/lead/model_sine_ss_cold-4096`, its records read again at 16 phases in build/work/lead/kin3probe) the record at the transistor deck's phase reads 77.9 dB with HD3 -77.9 dBc, while the 16 phases give a power mean of 80.3 dB (77.3 to 84.5 dB) and of HD3 -80.3 dBc. With the input linear the mean is 82.8 dB and HD3 -83.3 dBc, which is the loop's own floor in that bin. A transistor record is one draw from such a spread, so it is compared with the model's mean and range.
 
 The stretch row of 78 dB is missed at ss_cold (76.5 dB with the cross terms), where the input's cube sets it, and at ff_hot (77.9 dB with the square and cube only), within the spread between seeds. It gates nothing. At ff_hot the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
 

@@ -51,7 +51,7 @@ The bench prints the fitted parameters in the circuit's terms: C1, the OTA's tra
 | fit_dump_residual_uncrossed_uv | the same solve with no cross term |
 | fit_dump_residual_linear_uv | the same solve with kin alone and no cross term |
 
-In the loop the bit's mean is -u / full scale, so the bit times the input's square acts as a cube of -charge_square / charge against kin, and fit_input_hd3_with_bit_dbc adds it to the input's own cube. x1's share of the cross terms has no such closed form, and the model run gives their effect. Note that each dump window reads x1 from 45 ns after the input's step, while the OTA still lags that step, so part of what the input terms fit is the bench's step response, which the closed loop never sees (design failure note on the input path at ss_cold). A residual that falls by much when a term is added shows that the runs carry it. One that stays large with every term carries something else that the model lacks. At tt most of what remains follows the bit times a fourth power of x1, a W-shape against x1 that the cubic sym and asym cannot follow. fit_ota_slew_share is the 20 uA step's ramp over the ramp that a linear OTA would give, below one when the OTA slews. Near one, the slew is only a lower bound.
+In the loop the bit's mean is -u / full scale, so the bit times the input's square acts as a cube of -charge_square / charge against kin, and fit_input_hd3_with_bit_dbc adds it to the input's own cube. x1's share of the cross terms has no such closed form, and the model run gives their effect. Each dump window reads x1 from 185 ns after the input's step, once the OTA has caught up with it, because the closed loop never steps its input and a window read earlier fits part of the step response as an input term (design failure note on the model fit read behind the input step). A residual that falls by much when a term is added shows that the runs carry it. One that stays large with every term carries something else that the model lacks. At tt most of what remains follows the bit times a fourth power of x1, a W-shape against x1 that the cubic sym and asym cannot follow. fit_ota_slew_share is the 20 uA step's ramp over the ramp that a linear OTA would give, below one when the OTA slews. Near one, the slew is only a lower bound.
 
 ## Benches
 

@@ -20,7 +20,7 @@ The input resistors are not the cause in simulation: the kit's res_high_po model
 
 **Dump windows** (build/work/inputpath/tools/hd3.py). The injection bench's window, four-slot dumps of one bit from x1 held at 0 by .ic and the input stepped to a dc value at 10 ns, is run at 15 inputs from -0.7 to +0.7 V for both bits and with no dump, plus the fit deck's state sweep (x1 from -0.6 to +0.6 V at zero input). From the two bits at each input the loop's bitstream mean is m = -A/B, A the half sum and B the half difference of dx1, the input part of A scaled from the window to one period. The HD3 is that of m(vin) for a sine of 0.629 V peak (-6 dBFS at ss_cold; 0.51 V at tt). The same runs are also fitted as arlem/fit.py's frontend solve with vin^2 and vin^3 columns.
 
-**The fit's cubic is mostly the OTA's lag behind the bench's input step.** The fit deck and the injection bench read x1 at 60 ns, 45 ns after the input step. At ss_cold x1(60 ns) itself carries a cubic of -595 uV/V^3 of vin, while x1 at 600 ns counted from its .ic value carries -7 uV/V^3 with no dump: the OTA slews on the step and has not caught up at 60 ns, but no charge is lost. Read from before the step, the linear solve's residual is 13.5 uV instead of 28.4 uV, and the cubic is -4.3e-4 per V^2 (-87.5 dBc) instead of +1.6e-3 (-76 dBc). The agreement of the model's -76 dBc with the transistors' -74.5 dBc was therefore partly chance; the step response and the packets fail for the same reason, and both go with the fix (below). The fit deck (model/fit_frontend.sp) still reads x1start 45 ns after the input step, so the model's input terms carry some of the OTA's lag behind that step, which the loop never sees (signoff/pending, model_fit_input_step).
+**The fit's cubic is mostly the OTA's lag behind the bench's input step.** The fit deck and the injection bench read x1 at 60 ns, 45 ns after the input step. At ss_cold x1(60 ns) itself carries a cubic of -595 uV/V^3 of vin, while x1 at 600 ns counted from its .ic value carries -7 uV/V^3 with no dump: the OTA slews on the step and has not caught up at 60 ns, but no charge is lost. Read from before the step, the linear solve's residual is 13.5 uV instead of 28.4 uV, and the cubic is -4.3e-4 per V^2 (-87.5 dBc) instead of +1.6e-3 (-76 dBc). The agreement of the model's -76 dBc with the transistors' -74.5 dBc was therefore partly chance; the step response and the packets fail for the same reason, and both go with the fix (below). The fit deck then read x1start 45 ns after the input step, so the model's input terms carried some of the OTA's lag behind that step, which the loop never sees. It now reads x1 185 ns after the step (design failure note on the model fit read behind the input step).
 
 Read from before the step, the windows give at ss_cold (extracted core unless marked; HD3 at -6 dBFS, dBc):
 
