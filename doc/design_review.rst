@@ -247,7 +247,7 @@ shows each case, and says where the design stands on it.
    * - U4
      - Records, captions and plots named run folders by absolute paths of the machine.
      - moderate
-     - A record names a run folder inside the project or is refused (arlem.datasheet), and the
+     - A record names a run folder inside the project or is refused (arlem.records), and the
        records were made again under build/.
      - pytest (a folder outside the project is refused), doc/records.
    * - U5

@@ -39,7 +39,7 @@ $(TRIM_INJECTION): benches/injection.sp
 # The plots are not remade here, so that the sheet needs no matplotlib. A plot made from other
 # records than those committed fails the sheet.
 datasheet:
-	$(PYTHON) -m arlem.datasheet sheet --arlem $(ARLEM_VALUES) --frontend $(FRONTEND_VALUES) --out $(DATASHEET)
+	$(PYTHON) -m arlem.datasheet --arlem $(ARLEM_VALUES) --frontend $(FRONTEND_VALUES) --out $(DATASHEET)
 
 plots:
 	$(PYTHON) -m arlem.plots --records doc/records --out doc/plots
@@ -72,13 +72,13 @@ $(RECORDS_RUNS)/ota/tt/ok:
 	touch $@
 
 records-injection: $(RECORDS_RUNS)/injection/tt-118/ok
-	$(PYTHON) -m arlem.datasheet record-injection --make-target records-injection --lset 118 \
+	$(PYTHON) -m arlem.records injection --make-target records-injection --lset 118 \
 		--run $(RECORDS_RUNS)/injection/tt-118 --out doc/records/injection_tt.csv
 
 records-bias: $(INJECTION_RUNS) $(BIAS_RUNS) $(SETTLE_RUNS)
-	$(PYTHON) -m arlem.datasheet record-bias --make-target records-bias --runs $(RECORDS_RUNS) \
+	$(PYTHON) -m arlem.records bias --make-target records-bias --runs $(RECORDS_RUNS) \
 		--corners $(RECORDS_CORNERS) --lsets $(RECORDS_LSETS) --out doc/records/injection_vs_bias.csv
 
 records-ota: $(RECORDS_RUNS)/ota/tt/ok
-	$(PYTHON) -m arlem.datasheet record-ota --make-target records-ota \
+	$(PYTHON) -m arlem.records ota --make-target records-ota \
 		--run $(RECORDS_RUNS)/ota/tt --out doc/records/ota_loop_tt.csv

@@ -7,7 +7,7 @@ import pytest
 
 from arlem.datasheet import (RECORD_COLUMNS, DatasheetError, crossing_text, curves_section, loop_crossing, main,
                              margin, png_text, read_configuration, read_pending, read_record, read_values,
-                             late_charge, record_header, settled_down_to, spec_table, unit_state)
+                             settled_down_to, spec_table, unit_state)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 
@@ -46,7 +46,7 @@ def test_row_without_value_must_be_pending(tmp_path):
 
 def test_missing_values_fail_and_write_nothing(tmp_path):
     out = tmp_path / "datasheet.md"
-    status = main(["sheet", "--arlem", str(tmp_path / "absent.csv"), "--frontend", str(CASES / "values.csv"),
+    status = main(["--arlem", str(tmp_path / "absent.csv"), "--frontend", str(CASES / "values.csv"),
                    "--out", str(out)])
     assert status == 1
     assert not out.exists()
@@ -119,16 +119,6 @@ def test_model_curves_may_be_missing_only_while_the_model_is_pending(tmp_path):
         curves_section(CASES, tmp_path, tmp_path, tmp_path, [("model", "not built")], 0.1)
 
 
-def test_late_charge_reads_the_bit_that_leaves_x1_near_zero():
-    # four slots: 0.0003 of a full charge of (0.05 + 0.45) / 2 at -0.6 V; the large-swing bits
-    # (0.002, -0.001) are not read
-    four, one = late_charge(CASES / "settle", 118)
-    assert four == pytest.approx(0.12)
-    assert one == pytest.approx(0.04)
-    with pytest.raises(DatasheetError, match="not 140"):
-        late_charge(CASES / "settle", 140)
-
-
 def test_settled_range_stops_at_the_first_late_point():
     points = [(0.5, 0.05), (2.0, 0.01), (1.0, 0.3), (1.5, 0.02)]
     assert settled_down_to(points, 0.1) == "1.50 uA"
@@ -141,14 +131,3 @@ def test_record_takes_free_text_and_further_columns_but_needs_its_own():
     assert data["sndr_db"] == [40.1, 80.2] and data["spread_db"] == [0.5, 0.4]
     with pytest.raises(DatasheetError, match="expected freq_hz,dbfs"):
         read_record(CASES / "model_sndr_vs_level_tt.csv", RECORD_COLUMNS["model_spectrum"])
-
-
-def test_record_names_run_folders_inside_the_project(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    (tmp_path / "build/work/run").mkdir(parents=True)
-    log = tmp_path / "build/work/run/run.log"
-    log.write_text("")
-    header = record_header("records-ota", [tmp_path / "build/work/run"], "schematic", [log])
-    assert "# run folder: build/work/run" in header
-    with pytest.raises(DatasheetError, match="outside the project"):
-        record_header("records-ota", [tmp_path.parent], "schematic", [log])

@@ -188,7 +188,7 @@ No clean-clone run of the circuit as it stands has finished yet. Three were stop
 | rtl/, tb/, mk/ | the slot sequencer, its d_cosim wrapper, its self-checking bench and the make rules |
 | benches/ | ngspice decks, one per bench |
 | model/ | the real-number model, its fit decks and its description |
-| arlem/ | Python: gm/ID tables, loop design, bitstream mean, charge fit, windowed FFT, summaries, the model's fit and runs, the datasheet and its plots |
+| arlem/ | Python: gm/ID tables, loop design, bitstream mean, charge fit, windowed FFT, summaries, the model's fit and runs, the datasheet, its records and its plots |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet with its plots and records, the design review, the DAC gain error, crossing runs and one note per design failure met |
 | tests/ | pytest for the measurement code, planted faults |
