@@ -27,6 +27,8 @@ BLOCKS = {
     "gmc_loop": ROOT / "benches" / "gmc_loop.sp",
     "noise": ROOT / "benches" / "noise.sp",
 }
+# the fit reads only the gm-C's dc gain, so its bench stops there, before the dc sweeps
+LAST_LINE = {"gmc_loop": 'echo "dc_gain_db = $&dc_gain_db"'}
 MODULATOR = ROOT / "benches" / "modulator.sp"
 PERIODS = 65536
 SETTLE = 1024
@@ -45,8 +47,11 @@ class RunError(MeasurementError):
     """A simulation failed or printed an error."""
 
 
-def compose(template, header, netlist, out):
-    """The deck with the corner's header and netlist in place of its own cell includes."""
+def compose(template, header, netlist, out, last=None):
+    """The deck with the corner's header and netlist in place of its own cell includes.
+
+    With last, the control block ends after that line.
+    """
     cells = {match.group(1).lower() for line in Path(netlist).read_text().splitlines()
              if (match := SUBCKT.match(line))}
     lines = Path(template).read_text().splitlines()
@@ -66,6 +71,12 @@ def compose(template, header, netlist, out):
             else:
                 line = f".include {ROOT / target}"
         body.append(line.replace("$ROOT", str(ROOT)))
+        if last is not None and line.strip() == last:
+            body += [".endc", ".end"]
+            break
+    else:
+        if last is not None:
+            raise RunError(f"{Path(template).name} has no line {last!r}")
     Path(out).write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""]))
     return Path(out)
 
@@ -90,7 +101,7 @@ def environment():
 def block_runs(folder, header, netlist):
     logs = {}
     for name, template in BLOCKS.items():
-        deck = compose(template, header, netlist, folder / f"{name}.sp")
+        deck = compose(template, header, netlist, folder / f"{name}.sp", LAST_LINE.get(name))
         logs[name] = ngspice(deck, folder / f"{name}.log")
     return logs
 

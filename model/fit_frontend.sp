@@ -93,7 +93,7 @@ end
 alterparam vin = 0
 alterparam nodac = 1
 alterparam xstart = 0
-foreach amp 0.5e-6 5e-6 20e-6
+foreach amp 0.5e-6 20e-6
   alterparam istep = $amp
   reset
   tran 0.1n 610n 0 0.25n

@@ -23,7 +23,7 @@ A packet of slot k starts (2k+1) Ts/8 after the strobe, lasts Ts/4 and decays wi
 |---|---|---|
 | kin, kin2, kin3, charge, sym, asym, charge_square, charge_x1, kin_x1x1, kin2_x1 | fit_frontend.sp: one period of dumps with a fixed bit, from x1 held at -0.6 to +0.6 V at zero input, from eight inputs of -0.7 to +0.7 V in steps of 0.175 V at zero x1, and from inputs of -0.7, -0.35, +0.35 and +0.7 V at x1 held at -0.3 and +0.3 V, the bit alternating along the inputs | least squares of the window's change of x1 against the input and its square and cube, the bit, the middle of x1 over the window, and the products s w^2, s x1 w, x1^2 w and x1 w^2 |
 | err | the same deck with no dump, x1 held at -0.6 to +0.6 V | cubic of x1's drift against x1 |
-| gbw, beta, slew | the same deck, current steps of 0.5, 5 and 20 uA into the virtual ground after the last charge edge | gbw from x1's ramp over the virtual ground's step, beta from x1's lag behind the ramp, slew from the 20 uA ramp |
+| gbw, beta, slew | the same deck, current steps of 0.5 and 20 uA into the virtual ground after the last charge edge | gbw from x1's ramp over the virtual ground's step, beta from x1's lag behind the ramp, slew from the 20 uA ramp |
 | w2, knee, rz, tzero | fit_gmc.sp, driven from ideal x1 sources and loaded by the comparator: x1 levels of +-0.05, +-0.2 and +-0.4 V | ramp 100 to 190 ns after each edge for w2 and the cubic term (knee = sqrt(-1 / (3 cubic))), jump at the edge, and its settling 10 ns after it |
 | ylimit | fit_gmc.sp: x1 held at 0.4 V for 5 us | y after 4 and 5 us, which must agree within 3 %, taken as the swing both ways |
 | leak | benches/gmc_loop.sp, dc_gain_db | w2 over the gm-C's dc gain |
