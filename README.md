@@ -171,11 +171,33 @@ No clean-clone run of the circuit as it stands has finished yet. Three were stop
 | startup (three ramps) | 12 s |
 | make layout, then DRC, LVS and extraction | 2 s, then 11, 2 and 2 s |
 | sequencer (Icarus) | 2 s |
-| model (block runs 2.8 min before the eight held-x1 dump runs, Verilator build 11 s, nine records of 66560 periods) | 3.1 min on the earlier circuit |
+| model (41 transients of the frontend fit, four other block decks, Verilator build, nine records of 66560 periods) | 13 to 15 min (model bench, below) |
 | model_agreement (the same fit, then 272 periods of the transistor modulator) | 11.3 min at tt |
 | fault gmc_zero_resistor_short (model at every corner) | 3.1 min |
 | flow (OpenROAD, sky130hd, both Liberty corners) | 1.5 min, once |
 | sine (make sine-typ, outside CI) | 3.1 h for 8448 periods on the earlier schematic; about 2 CPU-s a period on an idle core and 5.6 to 6.1 on a shared one with the drawn core |
+
+### Model bench
+
+Nearly all of the model bench's time goes into the frontend fit deck, whose 41 transients of the extracted core are each reloaded, started from a fresh operating point and run for 600 ns. The parts below were timed at tt from the run folders of `signoff sim signoff/arlem.toml model --corner tt --out build/work/modelcost/base_tt` (before) and of the same command with `--out build/work/modelcost/after_tt` (after), and from runs of single composed decks under build/work/modelcost/exp. The machine was shared with three other simulations, so every figure here can move by a fifth with its load.
+
+| part | CPU time at tt |
+|---|---|
+| fit_frontend.sp, 41 transients (42 before), the two decks side by side | 15.7 min (15.0 min) |
+| one of those transients: reload after alterparam, operating point, 600 ns | 1.5 s, 2.6 s, 12.5 s |
+| the kit's models and the netlist, loaded once per deck | about 1.5 s |
+| fit_gmc.sp, fit_comparator.sp, the noise bench | 2 to 7 s, 11 to 27 s, 7 to 9 s |
+| the gm-C loop bench up to dc_gain_db (whole bench before) | 10 s (15.5 s) |
+| Verilator build | 15 to 20 s |
+| nine records of 66560 periods | about 3 s each |
+| whole bench, tt | 17.1 min before, 13.4 min after |
+| whole bench, ss_cold (build/work/modelcost/base_ss_cold and after_ss_cold) | 17.5 min before, 14.8 min after |
+
+The fit reads the smallest and the largest current step into the virtual ground, so the 5 uA step is no longer run. The gm-C loop bench is composed up to the line that prints dc_gain_db, the only figure the fit takes from it, so its dc sweeps are left out. Before and after, params.txt, the figures and the eight bitstreams are identical at tt and at ss_cold (model_sndr 79.54 and 78.70 dB). The changes themselves save about 20 CPU-seconds a corner, less than the machine's load moves: run side by side under build/work/modelcost/paired, the frontend deck with 41 transients took longer than the one with 42.
+
+The rest of the bench was kept as it is, because its fit must stay exactly the same. A change of 1e-7 in kin and charge moves model_sndr by 0.06 dB at tt, and one of 1e-6 by 0.12 dB, because the records' bits change. Altering the sources of the frontend fit in place, with a reload only when the held x1 changes, would save the 1.5 s reload of most runs, but the levels then pass through another number parser and x1 moved by up to 0.2 uV in a trial of two runs. One deck for all five blocks would save about 1.5 s a deck and would change the time steps of each. KLU made a transient slower (19 s against 15 s) and changed x1 in its sixth digit. A table of the DAC packets' shares in the model and a Verilator build without timing support gave the same bits and no gain.
+
+model_agreement runs the same fit and the fault gmc_zero_resistor_short reruns the model bench at every corner, so each of the nine fits of a CI run costs as much as above. The model benches and the fault now take about 2.3 CPU-hours with model_agreement's transistor runs left out, against the 55 CPU-minutes of the earlier circuit.
 
 ## Layout
 
