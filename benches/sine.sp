@@ -59,8 +59,13 @@ XA ip in refp refn cm clkfs clkslot clk_fs_r clk_slot_r strobe c0 c1 c2 c3 p0 p1
 XSEQ clk_slot_r clk_fs_r bit rst_n single strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 unknown vdd 0 arlem_sequencer_cosim
 
 .ic v(xa.x1p)=0.7 v(xa.x1n)=0.7
+.option klu
 .control
 set num_threads=1
+* With any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, which
+* nearly doubles the time points after every slot edge. xtrtol keeps the default of the
+* benches without d_cosim.
+set xtrtol=7
 save bit vdd unknown full ip in xa.x1p xa.x1n xa.x2p xa.x2n xa.vgp xa.vgn
 * The time step of tran is one period, so linearize gives the bit mid-period in every period.
 * The step limit stays at 2 ns as in the modulator bench.
