@@ -47,21 +47,20 @@ VRC1 rc1 0 PWL(0 0 1u 1)
 .option klu
 .control
 set num_threads=1
-* With any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, which
-* nearly doubles the time points after every slot edge. xtrtol keeps the default of the
-* benches without d_cosim.
-set xtrtol=7
+* With any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, and the
+* step then stays at tens of ps for 10 ns after every slot edge. At 3 the modulator's figures
+* hold at every corner in a third less time; at 7 the gain error at ss_cold moves 0.09 points.
+set xtrtol=3
 save vdd bit strobe unknown ip in refp refn xa.x1p xa.x1n xa.x2p xa.x2n vdd#branch vrefp#branch vrr1#branch vrcu#branch vrc1#branch
 tran 1n 109.5u 0 2n
 
-* window from the 17th strobe; x1 is read 4 ns before the slot edge that starts the
-* next packet, since the dump switches kick it on that edge
+* window from the 17th strobe
 let ts = 390.625e-9
 meas tran vdd_level find v(vdd) at=1u
 let half = 0.5*vdd_level
 meas tran tstart when v(strobe)=$&half rise=17
-let t1 = tstart + ts/8 - 4e-9
-let t2 = tstart + 256*ts + ts/8 - 4e-9
+let t1 = tstart + ts/8
+let t2 = tstart + 256*ts + ts/8
 let x1 = v(xa.x1p) - v(xa.x1n)
 meas tran x1_start find x1 at=$&t1
 meas tran x1_end find x1 at=$&t2

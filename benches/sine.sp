@@ -62,10 +62,10 @@ XSEQ clk_slot_r clk_fs_r bit rst_n single strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n
 .option klu
 .control
 set num_threads=1
-* With any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, which
-* nearly doubles the time points after every slot edge. xtrtol keeps the default of the
-* benches without d_cosim.
-set xtrtol=7
+* With any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, and the
+* step then stays at tens of ps for 10 ns after every slot edge. At 3 the modulator's figures
+* hold at every corner in a third less time; at 7 the gain error at ss_cold moves 0.09 points.
+set xtrtol=3
 save bit vdd unknown full ip in xa.x1p xa.x1n xa.x2p xa.x2n xa.vgp xa.vgn
 * The time step of tran is one period, so linearize gives the bit mid-period in every period.
 * The step limit stays at 2 ns as in the modulator bench.
