@@ -1,5 +1,5 @@
 # -6 dBFS sine on the whole modulator, outside CI. A record of 8192 periods after 256 of settling
-# takes about five CPU-hours on the extracted frontend, one of 4096 periods (SINE_PERIODS=4096
+# takes about seven CPU-hours on the extracted frontend at trtol 3, one of 4096 periods (SINE_PERIODS=4096
 # SINE_CYCLES=5) about half as long.
 SIGNOFF      ?= signoff
 CONFIG       ?= signoff/arlem.toml

@@ -71,7 +71,7 @@ What is left of the plain mean error is the window term, the first integrator's 
 
 `make sine-typ` runs the whole modulator on transistors at tt with a -6 dBFS sine of the corner's full scale (9 cycles in 8192 periods, 2.8125 kHz) after 256 periods of settling, and reads SNDR from a Hann-windowed FFT with the noise of the whole 10 Hz to 10 kHz band counted, the bins under DC and the tone's lobe filled from their neighbours. hd2_dbc and hd3_dbc beside it are the power in each harmonic's lobe over the tone's, read where the harmonic folds to if it lies above half the rate. The readout gives -70.00 and -80.00 dBc for a sine with those harmonics, and passes harmonics of -60 and -65 dBc at the input of an ideal second-order loop within 0.6 dB on both record lengths. The same measurement reads a sine with white noise of known 80 dB SNDR as 79.5 dB, and the designed loop's own model on the same input and window as 84.5 dB (85.2 dB on a record 16 times longer). A deck that runs past 488 us with both clocks writes CLK_FS as a behavioural source (design failure note on coinciding clock breakpoints).
 
-No transistor sine run of the circuit as it stands has been completed. Runs of 4096 periods after 256 of settling (5 cycles, `make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5`, and the same at ss_cold, run folders build/sine/tt-4096 and build/sine/ss_cold-4096) were started on the circuit with the repaired comparator and stopped after about 300 periods. On a machine shared with other runs they took 5.6 to 6.1 CPU-seconds a period, about 7 CPU-hours a record, against about 2 on an idle core. Both rows stay in signoff/pending.
+No transistor sine run of the circuit as it stands has been completed. Runs of 4096 periods after 256 of settling (5 cycles, `make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5`, and the same at ss_cold, run folders build/sine/tt-4096 and build/sine/ss_cold-4096) were started on the circuit with the repaired comparator and stopped before their end, at 6.4 CPU-seconds a period at the kit's trtol for d_cosim on a shared machine, and again at trtol 3 to free their cores. A record at trtol 3 takes about 3.6 CPU-hours on a shared machine. Both rows stay in signoff/pending.
 
 The runs below are the last complete ones. The first two are from the schematic of the circuit before the DAC's inverted unit, the drawn core and the 25 kOhm Miller zero resistor (run folders build/work/sine/CORNER/spec/sine/CORNER). The third is a run of the review of the design at ss_cold on the drawn core before the comparator repair and the OTA's second stage at twice its current, on 5 cycles in 4096 periods, given here as read and not repeated.
 
@@ -168,7 +168,7 @@ No clean-clone run of the circuit as it stands has finished yet. Three were stop
 
 | bench | CPU time per corner |
 |---|---|
-| modulator (272 periods with d_cosim, extracted core) | 12 to 15 min |
+| modulator (272 periods with d_cosim, extracted core) | 19 to 20 min at trtol 3 with eight simulations on eight cores, 29 to 30 min before (Modulator run, below) |
 | injection (52 transients and a repeat, extracted core) | 4 to 6 min |
 | ota_loop, gmc_loop, noise | under 10 s |
 | comparator (97 strobes at reltol 1e-6) | about 30 s |
@@ -180,6 +180,24 @@ No clean-clone run of the circuit as it stands has finished yet. Three were stop
 | fault gmc_zero_resistor_short (model at every corner) | 3.1 min |
 | flow (OpenROAD, sky130hd, both Liberty corners) | 1.5 min, once |
 | sine (make sine-typ, outside CI) | 3.1 h for 8448 periods on the earlier schematic; about 2 CPU-s a period on an idle core and 5.6 to 6.1 on a shared one with the drawn core |
+
+### Modulator run
+
+Any XSPICE device in a circuit makes ngspice lower trtol from 7 to 1 for the whole circuit, and the modulator deck then spends about 10 ns after every edge of CLK_SLOT at steps of tens of ps while the DAC packets settle. The modulator and sine decks set `xtrtol=3` and select KLU. The table compares whole runs of the modulator bench at the kit's setting (trtol 1, sparse solver) with trtol 3 and with trtol 7, both with KLU, on the extracted core. They come from `signoff sim build/work/lead/val/speed.toml modulator --corner CORNER --out build/work/lead/val/CORNER`, a scratch configuration with the three corners of signoff/arlem.toml and no mismatch samples, in three copies of the project (trtol 1 in one, trtol 7 in this project, trtol 3 in the third), with x1 read 4 ns earlier than the bench reads it. That read point gave the same figures to four digits as the bench's own at trtol 1 and 7 (runs of the same bench in build/work/speed of another copy). CPU time is that of /usr/bin/time with eight simulations on the machine's eight cores.
+
+| corner | trtol | ones in 256 | mean_corrected_error_pct | gain_error_pct | supply_uw | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 1 | 102 | 0.331 | 0.843 | 158.12 | 28.8 min |
+| tt | 3 | 102 | 0.332 | 0.847 | 158.13 | 20.2 min |
+| tt | 7 | 100 | 0.321 | 0.818 | 157.97 | 14.2 min |
+| ss_cold | 1 | 84 | 0.424 | 1.333 | 71.90 | 30.1 min |
+| ss_cold | 3 | 84 | 0.423 | 1.332 | 71.92 | 19.7 min |
+| ss_cold | 7 | 82 | 0.394 | 1.239 | 71.92 | 15.9 min |
+| ff_hot | 1 | 130 | 0.283 | 0.564 | 261.44 | 28.9 min |
+| ff_hot | 3 | 130 | 0.285 | 0.570 | 261.54 | 19.0 min |
+| ff_hot | 7 | 130 | 0.296 | 0.590 | 260.82 | 14.0 min |
+
+At trtol 3 the plain mean is the same at every corner, the corrected mean within 0.003 % FS, the gain error within 0.006 points and the supply within 0.04 %, in about a third less time. At trtol 7 the gain error at ss_cold moves by 0.09 points and the plain mean by two bits, so it is not used. A 5 ns step limit at trtol 7 and both clocks as behavioural sources were tried on the tt run and not taken (the latter lets the sequencer see an edge up to 0.7 ns late).
 
 ### Model bench
 
