@@ -20,6 +20,7 @@ import numpy as np
 from arlem.report import MeasurementError, parse_number, records
 
 PERIOD = 390.625e-9
+# x1 read from 195 to 700 ns in model/fit_frontend.sp
 WINDOW = 505e-9
 TAU = 15e-9
 DEGREE = 3

@@ -4,7 +4,7 @@ fit of the first integrator, its dac and its ota for the real-number model
 * (vin), as in the injection bench, and with no dump at all (nodac). Then a current step into the
 * virtual ground with the dac idle, small for gm and large for slew.
 
-* The input steps at 10 ns, and the OTA's tail behind that step lasts about 100 ns at ss_cold, so
+* The input steps at 10 ns, and at ss_cold x1 still trails its ramp by 0.4 mV 90 ns later, so
 * x1 is read 5 ns before the first dump edge, 185 ns after the step.
 .param th=48.828125n tstart=200n
 .param vin=0 bit=0 nodac=0 xstart=0 istep=0 tstep0=500n
