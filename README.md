@@ -164,7 +164,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and 
 
 Measured on this machine, one thread per ngspice run. The last clean-clone `.ci/run` that finished, with an empty HOME, took 36 minutes on 8 cores (178 CPU-minutes in the first such run), with both configurations of that time side by side, which is over the 30 minutes aimed at. Most of it is the eleven transistor modulator runs (three corners and five mismatch samples for the modulator rows, three more inside model_agreement) on the extracted core. The model benches and the model fault take about 55 CPU-minutes of it.
 
-No clean-clone run of the circuit as it stands has finished yet. Three were stopped on a machine shared with other simulations, where the injection bench ran past its 20 minutes and the model bench past its 15. Those time-outs are now 45 and 40 minutes, the modulator's 80 and model_agreement's 100, because a modulator run of the circuit as it stands had reached only 43 of its 109.5 us after 19 minutes beside the other CI runs. Two modulator runs at tt side by side on an otherwise quiet machine reached 18.3 us of simulated time with the OTA's second stage at twice its current and 17.7 us without it in the same 190 s (run folders build/speed of two copies of the project, stopped there), so the second-stage repair costs no simulation time. The first periods include the reset and run slower than a whole run's average, so these runs give no CPU time for a whole run. The dump fit of the model bench gained eight runs of 16 to 20 CPU-seconds each, and the comparator bench runs at reltol 1e-6 in about 30 s.
+A clean-clone `.ci/run` of the circuit as it stands, with the modulator at trtol 3 and the fit's read after the input step, ended in SIGNOFF PASS for signoff/arlem.toml in 78.5 minutes and 386 CPU-minutes on 8 cores, with two record sweeps of `make records-bias` running beside it for its first part; the spec check took 3530 s and the model fault 1100 s of it. That is still far over the 30 minutes aimed at. Before it, no clean-clone run of the circuit as it stands had finished. Three were stopped on a machine shared with other simulations, where the injection bench ran past its 20 minutes and the model bench past its 15. Those time-outs are now 45 and 40 minutes, the modulator's 80 and model_agreement's 100, because a modulator run of the circuit as it stands had reached only 43 of its 109.5 us after 19 minutes beside the other CI runs. Two modulator runs at tt side by side on an otherwise quiet machine reached 18.3 us of simulated time with the OTA's second stage at twice its current and 17.7 us without it in the same 190 s (run folders build/speed of two copies of the project, stopped there), so the second-stage repair costs no simulation time. The first periods include the reset and run slower than a whole run's average, so these runs give no CPU time for a whole run. The dump fit of the model bench gained eight runs of 16 to 20 CPU-seconds each, and the comparator bench runs at reltol 1e-6 in about 30 s.
 
 | bench | CPU time per corner |
 |---|---|

@@ -55,17 +55,17 @@ The values below come from the last sign-off run (build/signoff/arlem/spec/value
 | parameter | row | limit | tt | ss_cold | ff_hot | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
 | bitstream mean over 256 periods at +0.4 V differential DC against the corner's ideal, transistors, typical alone | modulator_mean_typical | at most 2 % FS | 0.596 |  |  | 70 % | met | extracted core |
-| bitstream mean over 256 periods at +0.4 V differential DC against the corner's ideal, transistors | modulator_mean | at most 2 % FS | 0.596 | 0.239 | 0.672 | 66 % | met | extracted core |
-| the same run with fixed-seed device mismatch, untrimmed | modulator_mean_mismatch | at most 2 % FS | 0.0945 to 0.642 (5 samples) |  |  | 68 % | met | extracted core |
-| average supply power over the modulator run, schematic, typical, 1.8 V | supply_power | at most 180 uW | 98.9 |  |  | 45 % | met | extracted core |
-| peak deviation of charge per period from a straight line over +/-0.6 V differential input, four slots, extracted | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.013 | 0.0191 | 0.0618 | 38 % | met | extracted core |
-| differential loop of the OTA in its integrator, with its real feedback network and load, extracted | ota_phase_margin | at least 55 deg | 83.0 | 78.3 | 77.9 | 42 % | met | extracted core |
-| common-mode feedback loop of the OTA | ota_cm_phase_margin | at least 45 deg | 70.4 | 57.9 | 69.2 | 29 % | met | extracted core |
+| bitstream mean over 256 periods at +0.4 V differential DC against the corner's ideal, transistors | modulator_mean | at most 2 % FS | 0.596 | 1.02 | 0.672 | 49 % | met | extracted core |
+| the same run with fixed-seed device mismatch, untrimmed | modulator_mean_mismatch | at most 2 % FS | 0.196 to 0.624 (5 samples) |  |  | 69 % | met | extracted core |
+| average supply power over the modulator run, schematic, typical, 1.8 V | supply_power | at most 180 uW | 158.1 |  |  | 12 % | met | extracted core |
+| peak deviation of charge per period from a straight line over +/-0.6 V differential input, four slots, extracted | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.0121 | 0.00247 | 0.0612 | 39 % | met | extracted core |
+| differential loop of the OTA in its integrator, with its real feedback network and load, extracted | ota_phase_margin | at least 55 deg | 96.0 | 96.0 | 89.1 | 62 % | met | extracted core |
+| common-mode feedback loop of the OTA | ota_cm_phase_margin | at least 45 deg | 74.4 | 71.5 | 71.3 | 58 % | met | extracted core |
 | common-mode feedback loop of the gm-C second integrator | gmc_cm_phase_margin | at least 45 deg | 117.6 | 116.8 | 117.6 | 159 % | met | schematic |
 | time after the supply ramp ends (100 us and 1 ms ramps) until the bias current is within 5% of a final value that is the designed one and the start-up branch has released | bias_startup | at most 10 us | 0 | 0 | 0 | 100 % | met | schematic |
-| input-referred, 10 Hz to 10 kHz, from .noise with the DAC held plus the DAC's kT/C term, an estimate | input_noise | at most 30 uV rms | 28.9 |  |  | 4 % | met | extracted core |
-| model SNDR at -6 dBFS in 10 kHz with that corner's fitted parameters, noise included | model_sndr | at least 72 dB | 79.4 | 79.2 | 78.0 | 8 % | met | model |
-| stretch target for the model SNDR | model_sndr_stretch | at least 78 dB | 79.4 | 79.2 | 78.0 | -0 % | stretch, not met | model |
+| input-referred, 10 Hz to 10 kHz, from .noise with the DAC held plus the DAC's kT/C term, an estimate | input_noise | at most 30 uV rms | 27.9 |  |  | 7 % | met | extracted core |
+| model SNDR at -6 dBFS in 10 kHz with that corner's fitted parameters, noise included | model_sndr | at least 72 dB | 79.9 | 78.9 | 78.3 | 9 % | met | model |
+| stretch target for the model SNDR | model_sndr_stretch | at least 78 dB | 79.9 | 78.9 | 78.3 | 0 % | stretch, met | model |
 | bitstream mean of the model against the transistors, same input and corner | model_agreement | at most 1.5 % FS | 0 | 0.781 | 0 | 48 % | met | model |
 | self-checking bench of the slot sequencer | sequencer_bench | at most 0 count | 0 |  |  |  | met | RTL in Icarus |
 | outputs still unknown after reset in Icarus | sequencer_reset | at most 0 count | 0 |  |  |  | met | RTL in Icarus |
@@ -73,13 +73,15 @@ The values below come from the last sign-off run (build/signoff/arlem/spec/value
 | worst hold slack of the routed sequencer at the slow and fast Liberty corners with a 5% derate | sequencer_hold_slack | at least 0 ns | 0.105 |  |  |  | met | routed sequencer |
 | violations left by the detailed router | sequencer_route | at most 0 count | 0 |  |  |  | met | routed sequencer |
 | time after a 1 us supply ramp ends until the bias current is within 5 % of the designed value and the start-up branch has released | bias_startup_fast (project row) | at most 10 us | 0.46 | 0.78 | 0.62 | 92 % | met | schematic |
+| strobes of the staircase's levels of 1 mV and more, rising and falling, four each, and of five alternating 1 mV strobes, whose latched Q read 30 ns after the strobe disagrees with the sign of the input (Q high for INP > INN), a strobe not read counted as wrong | comparator_wrong_decisions (project row) | at most 0 strobes | 0 | 0 | 0 |  | met | schematic |
+| decision time at a 1 mV input from 10 kOhm and 2.5 pF, strobe 50 % to the latched Q's 50 %, the larger of a rising and a falling Q, Q loaded by the sequencer's input cell | comparator_delay (project row) | at most 30 ns | 2.49 | 4.81 | 1.63 | 84 % | met | schematic |
 
 The drawn first integrator with its DAC has its own configuration (signoff/arlem_frontend.toml, kind analog), which also runs DRC and LVS.
 
 | parameter | row | limit | tt | ss_cold | ff_hot | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
-| differential phase margin of the OTA in its integrator loop, on the extracted first integrator with its DAC | ota_phase_margin | at least 55 deg | 83.0 | 78.3 | 77.9 | 42 % | met, pending | extracted core |
-| peak deviation of charge per period from a straight line over +-0.6 V differential input, four slots, on the extracted first integrator with its DAC | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.013 | 0.0191 | 0.0618 | 38 % | met, pending | extracted core |
+| differential phase margin of the OTA in its integrator loop, on the extracted first integrator with its DAC | ota_phase_margin | at least 55 deg | 96.0 | 96.0 | 89.1 | 62 % | met, pending | extracted core |
+| peak deviation of charge per period from a straight line over +-0.6 V differential input, four slots, on the extracted first integrator with its DAC | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.0121 | 0.00247 | 0.0612 | 39 % | met, pending | extracted core |
 
 ## Typical curves
 
@@ -101,30 +103,30 @@ At -6 dBFS the model gives 78.3 dB at ff_hot, 79.7 dB at tt.
 
 ![Charge per period against input, four slots and one, tt](plots/injection_tt.png)
 
-Extracted layout. `make records-injection` on 2026-12-22, run folder /work/runs/datasheet/injection/tt-118/spec/injection/tt_lset_118.0. Source: extracted arlem_frontend (capacitance only), with arlem_bias, arlem_gmc and arlem_comparator from their schematics, tt.
+Extracted layout. `make records-injection` on 2026-12-23, run folder build/work/datasheet/injection/tt-118/spec/injection/tt_lset_118.0. Source: extracted arlem_frontend (capacitance only), with arlem_bias, arlem_gmc and arlem_comparator from their schematics, bias from the schematic copy of arlem_bias with its reference resistor swept (mk/datasheet.mk), tt.
 
-Charge is given as a share of the full DAC charge of its mode, and includes the input's own charge over the window. The peak deviation from a straight line is 0.013 % with four slots and 0.014 % with one.
+Charge is given as a share of the full DAC charge of its mode, and includes the input's own charge over the window. The peak deviation from a straight line is 0.012 % with four slots and 0.012 % with one.
 
 ### Injection nonlinearity against the OTA bias current, tt and ss_cold
 
 ![Injection nonlinearity against the OTA bias current, tt and ss_cold](plots/injection_vs_bias.png)
 
-Extracted layout. `make records-bias` on 2026-12-22, run folder /work/runs/datasheet/injection, /work/runs/datasheet/bias and /work/runs/datasheet/settle. Source: extracted arlem_frontend (capacitance only), with arlem_bias, arlem_gmc and arlem_comparator from their schematics, tt and ss_cold.
+Extracted layout. `make records-bias` on 2026-12-23, run folder build/work/datasheet/injection, build/work/datasheet/bias, build/work/datasheet/settle. Source: extracted arlem_frontend (capacitance only), with arlem_bias, arlem_gmc and arlem_comparator from their schematics, bias from the schematic copy of arlem_bias with its reference resistor swept (mk/datasheet.mk), tt and ss_cold.
 
-The OTA bias current comes from a run of arlem_bias with its loads (mk/bias_current.sp) at each length of the reference resistor (lset). The table gives the current below which the nonlinearity exceeds the 0.1 % limit, interpolated between the sweep's points. The injection bench reads the charge of a period up to 600 ns, and a second run (mk/injection_settle.sp) goes on to 1000 ns to find the DAC charge that arrives later. Where that exceeds 0.1 % of the DAC charge, the OTA has not settled within the period, the point is drawn hollow, and it shows the OTA failing rather than a charge per period.
+The OTA bias current comes from a schematic copy of arlem_bias, made by mk/datasheet.mk, whose reference resistor takes each length lset, run with its loads (mk/bias_current.sp). The injection runs of this figure use the same copy. The table gives the current below which the nonlinearity exceeds the 0.1 % limit, interpolated between the sweep's points. The injection bench reads the charge of a period up to 600 ns, and a second run (mk/injection_settle.sp) goes on to 1000 ns to find the DAC charge that arrives later. Where that exceeds 0.1 % of the DAC charge, the OTA has not settled within the period, the point is drawn hollow, and it shows the OTA failing rather than a charge per period.
 
 | corner | OTA bias at the design lset (uA) | four slots miss the limit below | one slot misses the limit below | four slots settle down to | one slot settles down to |
 |---|---|---|---|---|---|
-| tt | 1.96 | about 1.25 uA (between 1.14 and 1.34) | about 1.66 uA (between 1.64 and 1.96) | 1.34 uA | 1.64 uA |
-| ss_cold | 1.53 | about 1.38 uA (between 1.29 and 1.53) | about 1.70 uA (between 1.53 and 1.79) | 1.53 uA | 1.53 uA |
+| tt | 1.96 | about 0.977 uA (between 0.943 and 1.14) | about 1.18 uA (between 1.14 and 1.34) | 1.14 uA | 1.14 uA |
+| ss_cold | 1.53 | about 1.01 uA (between 0.907 and 1.07) | about 0.906 uA (between 0.755 and 0.907) | 1.29 uA | 1.29 uA |
 
 ### Loop gain and phase of the OTA in its integrator, tt
 
 ![Loop gain and phase of the OTA in its integrator, tt](plots/ota_loop_tt.png)
 
-Extracted layout. `make records-ota` on 2026-12-22, run folder /work/runs/datasheet/ota/tt/spec/ota_loop/tt. Source: extracted arlem_frontend (capacitance only), with arlem_bias, arlem_gmc and arlem_comparator from their schematics, tt, differential loop by double injection.
+Extracted layout. `make records-ota` on 2026-12-23, run folder build/work/datasheet/ota/tt/spec/ota_loop/tt. Source: extracted arlem_frontend (capacitance only), with arlem_bias, arlem_gmc and arlem_comparator from their schematics, tt, differential loop by double injection.
 
-The loop crosses unity gain at 16.4 MHz with 83.0 deg of phase margin.
+The loop crosses unity gain at 21.6 MHz with 96.0 deg of phase margin.
 
 ## Slot sequencer timing
 
@@ -168,9 +170,10 @@ The items below stand in signoff/pending, each with its reason. A row of a confi
 
 | item | reason |
 |---|---|
-| transistor_sndr | make sine-typ gave 79.8 dB at tt with the thermal noise estimate added (83.8 dB without), over the 72 dB target, but on the schematic of the circuit before the DAC's inverted unit, the drawn core and the 25 kOhm Miller zero resistor; a run takes 3.1 CPU-hours and has not been repeated on the circuit as it stands |
-| transistor_sndr_ss_cold | the same run at ss_cold gave 71.9 dB without noise (71.5 dB with it), 12.6 dB below the designed loop, from a third harmonic at -72.4 dBc, on the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor; the model fitted at ss_cold on the circuit as it stands reads 83.1 dB without noise, so either the harmonic is gone or the model lacks its mechanism, and no transistor run at ss_cold (about 4 CPU-hours) has been made on the circuit as it stands |
-| comparator_ramp_decisions | the model's comparator fit deck (input ramped from -4 to +4 mV over 64 strobes, from 10 kOhm and 2.5 pF, output loaded by the sequencer's input cell) reads the latch high below the step and 5, 21 and 1 of 60 strobes against their input at tt, ss_cold and ff_hot (clean-clone CI run), while the comparator bench decides +-1 mV the right way at every corner and the loop's first strobe gives a high bit for positive y; the cause is not found, and the model takes only the step |
-| crossing_ota_cm_phase_margin | the OTA's common-mode loop keeps 39.0 deg (extracted) at ss, -40 C, 1.62 V with res and cap low, under the 45 deg of its row; the locked corners keep 57.9 deg or more, and the repairs tried so far cost common-mode gain or injection linearity (design failure note on the OTA loops at ss_cold with passives low) |
-| arlem_frontend:spec:ota_phase_margin | met at every corner with arlem_frontend extracted (83.0, 78.3 and 77.9 deg at tt, ss_cold and ff_hot); the bench biases and loads the core with arlem_bias, arlem_gmc and arlem_comparator as in the modulator, and those are not drawn, so a configuration of kind analog cannot judge the row as extracted |
-| arlem_frontend:spec:injection_nonlinearity | met at every corner with arlem_frontend extracted (0.013, 0.019 and 0.062 % at tt, ss_cold and ff_hot); the bench's arlem_bias, arlem_gmc and arlem_comparator are not drawn, so a configuration of kind analog cannot judge the row as extracted |
+| transistor_sndr | no transistor sine run at tt of the circuit as it stands has finished: runs of 4096 periods after 256 of settling (make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5, run folder build/sine/tt-4096) were started twice and stopped before their end, the first at 6.4 CPU-seconds a period on the shared machine, the second to free its core for the runs that judged the modulator bench's trtol; a record takes about 3.6 CPU-hours at trtol 3 on a shared machine, longer than a working session leaves beside CI; the last transistor figure, 79.8 dB with the thermal noise estimate (83.8 dB without), is of the schematic before the DAC's inverted unit, the drawn core, the comparator repair and the OTA's second stage at twice its current |
+| transistor_sndr_ss_cold | no transistor sine run at ss_cold of the circuit as it stands has finished, for the reason given under transistor_sndr (run folder build/sine/ss_cold-4096); the review's run on the circuit before the comparator repair and the OTA's second stage at twice its current read 71.6 dB without noise and a third harmonic of -74.5 dBc; the model fitted on the circuit as it stands, with x1 read after the input step has settled, reads a power mean of 80.3 dB without noise over 16 phases of the same tone and record (77.3 to 84.5 dB) and 78.9 dB in model_sndr with the input noise, so the 3 dB comparison and the 72 dB at ss_cold with noise wait for the transistor run |
+| arlem_frontend:spec:ota_phase_margin | met at every corner with arlem_frontend extracted (96.0, 96.0 and 89.1 deg at tt, ss_cold and ff_hot); the bench biases and loads the core with arlem_bias, arlem_gmc and arlem_comparator as in the modulator, and those are not drawn, so a configuration of kind analog cannot judge the row as extracted |
+| arlem_frontend:spec:injection_nonlinearity | met at every corner with arlem_frontend extracted (0.012, 0.0025 and 0.061 % at tt, ss_cold and ff_hot); the bench's arlem_bias, arlem_gmc and arlem_comparator are not drawn, so a configuration of kind analog cannot judge the row as extracted |
+| arlem_bias:spec:bias_startup | met on the schematic, 0 us after the 100 us and 1 ms ramps at tt, ss_cold and ff_hot (signoff run signoff/arlem_bias.toml, run folder build/signoff/arlem_bias); arlem_bias is not drawn yet, so a configuration of kind analog cannot judge the row as extracted |
+| arlem_gmc:spec:gmc_cm_phase_margin | met on the schematic, 116.8 to 117.6 deg at tt, ss_cold and ff_hot (signoff run signoff/arlem_gmc.toml, run folder build/signoff/arlem_gmc); arlem_gmc_core, arlem_gmc_cmfb and the bias and comparator that the bench uses are not drawn yet, so a configuration of kind analog cannot judge the row as extracted |
+| records | make model-curve has not been run on the circuit as it stands, so the model curves in doc/records and doc/plots are of the circuit before the comparator repair and the fit's read after the input step; the other records and plots are remade with run folders under build/work/datasheet, and doc/datasheet.md is made from the clean-clone sign-off run (build/signoff/arlem and build/signoff/arlem_frontend of that clone) |
