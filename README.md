@@ -124,7 +124,7 @@ The bench model_agreement runs the same fit, then the transistor modulator at +0
 
 The planted fault gmc_zero_resistor_short shortens both zero resistors of the gm-C to a tenth (l=25 for l=250, a dropped digit). The fit reads the zero time as 65 ns instead of 618 ns at tt, and the model's SNDR falls to 44.6 dB over eight seeds (`signoff sim signoff/arlem.toml model --corner tt` on a patched copy). signoff runs it on model_sndr at every corner, where the CI run read 43.1 to 47.1 dB.
 
-`make model-curve` records the SNDR against input level at tt and at ff_hot, then the corner with the lowest model_sndr, in doc/records (run folders build/model/curve-tt and build/model/curve-ff_hot, four seeds a level). At tt the SNDR rises dB for dB with the level from 6.8 dB at -80 dBFS, peaks at 80.8 dB at -3 dBFS, and falls to 69.7 dB at -1 dBFS and 44.8 dB at 0 dBFS, where the loop overloads. At ff_hot it peaks at 78.3 dB at -6 dBFS and reads 69.5 dB at -1 dBFS and 46.0 dB at 0 dBFS. These curves were made before the fit took the input's square and cube, and have not been made again since.
+`make model-curve` records the model's SNDR with the input noise against input level at tt, ss_cold and ff_hot, four seeds a level, and its spectrum at tt, in doc/records (run folders build/model/curve-CORNER/spec/model_curve/CORNER, fitted on the circuit as it stands). At tt the SNDR rises dB for dB with the level from 4.1 dB at -80 dBFS, reads 80.5 dB at -6 dBFS, peaks at 82.1 dB at -3 dBFS, and falls to 70.1 dB at -1 dBFS and 46.7 dB at 0 dBFS, where the loop overloads. ss_cold reads 79.2 dB at -6 dBFS, peaks at 81.5 dB at -3 dBFS and reads 69.3 dB at -1 dBFS; ff_hot peaks at 78.4 dB at -6 dBFS and reads 76.8 dB at -3 dBFS and 69.4 dB at -1 dBFS.
 
 ### Crossings and mismatch
 
@@ -150,7 +150,7 @@ Run the tests, then every sign-off configuration in signoff/ (the modulator's be
 | make crossings, make block-mismatch | the block benches at the crossings of the ranges, and five mismatch samples of the OTA loop and the injection sweep, outside CI |
 | make blocks | the comparator's bench and a short d_cosim check of the sequencer |
 | make model | the real-number model's bench at tt: block runs, fit, and the SNDR at -6 dBFS |
-| make model-curve | the model's SNDR against input level at tt and ff_hot and its spectrum at tt, into doc/records, outside CI |
+| make model-curve | the model's SNDR against input level at tt, ss_cold and ff_hot and its spectrum at tt, into doc/records, outside CI |
 | make datasheet | doc/datasheet.md from the last sign-off run, the committed records in doc/records and the plots in doc/plots |
 | make plots | the datasheet's PNG plots from the records (needs matplotlib, outside CI) |
 | make -j3 records | the datasheet's records on the extracted core: charge against input, injection nonlinearity against the OTA's bias current at tt and ss_cold, and the OTA loop, outside CI |
