@@ -242,7 +242,7 @@ shows each case, and says where the design stands on it.
        cut off at ss_cold; it now runs at twice its current (design failure note on the input path
        at ss_cold).
      - model and model_sine at every corner. The transistor sine runs of the circuit as it stands
-       were started and stopped unfinished (signoff/pending, transistor_sndr and
+       were started three times and none has finished (signoff/pending, transistor_sndr and
        transistor_sndr_ss_cold).
    * - U4
      - Records, captions and plots named run folders by absolute paths of the machine.

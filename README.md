@@ -71,7 +71,7 @@ What is left of the plain mean error is the window term, the first integrator's 
 
 `make sine-typ` runs the whole modulator on transistors at tt with a -6 dBFS sine of the corner's full scale (9 cycles in 8192 periods, 2.8125 kHz) after 256 periods of settling, and reads SNDR from a Hann-windowed FFT with the noise of the whole 10 Hz to 10 kHz band counted, the bins under DC and the tone's lobe filled from their neighbours. hd2_dbc and hd3_dbc beside it are the power in each harmonic's lobe over the tone's, read where the harmonic folds to if it lies above half the rate. The readout gives -70.00 and -80.00 dBc for a sine with those harmonics, and passes harmonics of -60 and -65 dBc at the input of an ideal second-order loop within 0.6 dB on both record lengths. The same measurement reads a sine with white noise of known 80 dB SNDR as 79.5 dB, and the designed loop's own model on the same input and window as 84.5 dB (85.2 dB on a record 16 times longer). A deck that runs past 488 us with both clocks writes CLK_FS as a behavioural source (design failure note on coinciding clock breakpoints).
 
-No transistor sine run of the circuit as it stands has been completed. Runs of 4096 periods after 256 of settling (5 cycles, `make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5`, and the same at ss_cold, run folders build/sine/tt-4096 and build/sine/ss_cold-4096) were started on the circuit with the repaired comparator and stopped before their end, at 6.4 CPU-seconds a period at the kit's trtol for d_cosim on a shared machine, and again at trtol 3 to free their cores. A record at trtol 3 takes about 3.6 CPU-hours on a shared machine. Both rows stay in signoff/pending.
+No transistor sine run of the circuit as it stands has been completed. Runs of 4096 periods after 256 of settling (5 cycles, `make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5`, and the same at ss_cold, run folders build/sine/tt-4096 and build/sine/ss_cold-4096) were started three times on the circuit with the repaired comparator. The third start, at trtol 3 in a copy of the project at the same commit, ran for its first 2.1 hours beside runs of 9 cycles in 8192 periods at both corners (`make sine-typ` and its ss_cold twin, stopped then to give a clean-clone CI run their cores), and then beside that CI run and the model benches. After 4 CPU-hours each neither run of 4096 periods had ended, so a record of 4096 periods takes more than 4 CPU-hours on a loaded machine and one of 8192 periods more than twice that. The model's figures on the same records are in the table under Real-number model. Both rows stay in signoff/pending.
 
 The runs below are the last complete ones. The first two are from the schematic of the circuit before the DAC's inverted unit, the drawn core and the 25 kOhm Miller zero resistor (run folders build/work/sine/CORNER/spec/sine/CORNER). The third is a run of the review of the design at ss_cold on the drawn core before the comparator repair and the OTA's second stage at twice its current, on 5 cycles in 4096 periods, given here as read and not repeated.
 
@@ -102,13 +102,14 @@ model/arlem_model.sv is a real-number model of the loop in SystemVerilog, run in
 | OTA loop bandwidth (beta gbw / 2 pi), slew current | 11.0 MHz, 14.6 uA | 6.9 MHz, 19.5 uA | 14.1 MHz, 11.2 uA |
 | gm-C zero time (rz / w2) | 618 ns | 750 ns | 520 ns |
 
-The first integrator's dump runs hold the input apart from x1, and at ss_cold they carry a cube of the input, which the loop passes unshaped to the output (design failure note on the model without the input's cube). The bench model_sine runs the fitted model on the conditions of the transistor sine deck: half of full scale, the tone's cycles in a record of periods after 256 periods of settling, no noise, one record, read with the same Hann window and harmonic readout as the transistor run. Its figures below come from `signoff sim signoff/arlem.toml model_sine --corner CORNER --out build/work/model/sine_CORNER_PERIODS`, with `-D sine_periods=4096 -D sine_cycles=5` for the shorter record. The last column is the same record with the input's square and cube left out.
+The first integrator's dump runs hold the input apart from x1, and at ss_cold they carry a cube of the input, which the loop passes unshaped to the output (design failure note on the model without the input's cube). The bench model_sine runs the fitted model on the conditions of the transistor sine deck: half of full scale, the tone's cycles in a record of periods after 256 periods of settling, no noise, one record, read with the same Hann window and harmonic readout as the transistor run. Its figures below are of the circuit as it stands, from `signoff sim signoff/arlem.toml model_sine --corner CORNER --out build/work/lead/model_sine_CORNER-8192`, with `-D sine_periods=4096 -D sine_cycles=5` and the folder ending in 4096 for the shorter record, in a copy of the project at the same commit. SNDR, HD2 and HD3 are of the record at the transistor deck's phase; the 16 phases give the power mean and range beside them; the last column is the record at the deck's phase with the input's square and cube and the cross terms left out.
 
-| model on the sine deck's conditions | SNDR | HD2 | HD3 | SNDR without the square and cube |
-|---|---|---|---|---|
-| tt, 9 cycles in 8192 periods | 81.9 dB | -91.4 dBc | -89.2 dBc | 82.2 dB |
-| ss_cold, 9 cycles in 8192 periods | 77.2 dB | -90.6 dBc | -77.9 dBc | 82.1 dB |
-| ss_cold, 5 cycles in 4096 periods | 76.1 dB | -90.6 dBc | -76.2 dBc | 83.2 dB |
+| model on the sine deck's conditions, no noise | SNDR | HD2 | HD3 | 16 phases: mean (range) | SNDR, input linear |
+|---|---|---|---|---|---|
+| tt, 9 cycles in 8192 periods | 83.9 dB | -95.2 dBc | -87.0 dBc | 83.3 dB (81.4 to 84.4) | 80.8 dB |
+| tt, 5 cycles in 4096 periods | 84.8 dB | -89.2 dBc | -84.3 dBc | 82.8 dB (79.7 to 87.4) | 83.0 dB |
+| ss_cold, 9 cycles in 8192 periods | 81.1 dB | -91.9 dBc | -84.3 dBc | 81.6 dB (77.5 to 84.1) | 84.9 dB |
+| ss_cold, 5 cycles in 4096 periods | 77.9 dB | -91.1 dBc | -77.9 dBc | 80.3 dB (77.3 to 84.5) | 83.9 dB |
 
 The transistor run of `make sine-typ` at tt (9 cycles in 8192 periods) read 83.8 dB without noise and 79.8 dB with the input noise, on the circuit before the inverted unit, the drawn core and the 25 kOhm Miller zero resistor. At ss_cold a transistor run of 5 cycles in 4096 periods read 71.6 dB without noise with a third harmonic of -74.5 dBc, so the model now carries most of that harmonic but not all of the SNDR: with the harmonic taken out, the transistor run holds about -74.7 dBc of other noise and distortion in band, the model less than -85 dBc. The ideal second-order loop's own lobes read -83 to -100 dBc at -6 dBFS on these records, so a harmonic below about -85 dBc is the loop's floor rather than distortion. On 5 cycles in 4096 periods no free bin lies below the tone, the bins under it are filled from the two above, and the SNDR of the ideal loop reads 0.8 dB low against a fitted sine.
 
@@ -118,7 +119,7 @@ The dump runs now read x1 from 185 ns after the input's step, where it has settl
 
 One record of 4096 periods reads several dB apart from the next with nothing changed but the tone's phase, because the loop's own pattern falls differently into the band's 16 bins. model_sine therefore runs each record at 16 phases as well and prints the power mean and the range. At ss_cold (`signoff sim signoff/arlem.toml model_sine --corner ss_cold -D sine_periods=4096 -D sine_cycles=5 --out build/work/lead/model_sine_ss_cold-4096`, its records read again at 16 phases in build/work/lead/kin3probe) the record at the transistor deck's phase reads 77.9 dB with HD3 -77.9 dBc, while the 16 phases give a power mean of 80.3 dB (77.3 to 84.5 dB) and of HD3 -80.3 dBc. With the input linear the mean is 82.8 dB and HD3 -83.3 dBc, which is the loop's own floor in that bin. A transistor record is one draw from such a spread, so it is compared with the model's mean and range.
 
-The stretch row of 78 dB is missed at ss_cold (76.5 dB with the cross terms), where the input's cube sets it, and at ff_hot (77.9 dB with the square and cube only), within the spread between seeds. It gates nothing. At ff_hot the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
+The stretch row of 78 dB is met at every corner in the clean-clone CI run on the circuit as it stands (79.9, 78.9 and 78.3 dB at tt, ss_cold and ff_hot, build/signoff/arlem/spec/values.csv), at ff_hot by less than the spread between seeds. It gates nothing. At ff_hot the full scale is 0.794 V, so the input noise of 24.3 uV alone limits SNDR to 81.2 dB.
 
 The bench model_agreement runs the same fit, then the transistor modulator at +0.4 V from reset, and starts the model from the transistor run's x1, y and bit at the first strobe. Over the same 256 periods the means differ by 0, 0.78 and 0 % FS at tt, ss_cold and ff_hot (one bit in 256 is 0.78 %), against the 1.5 % of its row. These come from the block and transistor runs of `signoff sim signoff/arlem.toml model_agreement --corner CORNER`, fitted again with the gm-C deck as it stands after the change in the design failure note on the model stuck after reset. Before it, the model stuck at +1 from ff_hot's reset state.
 
@@ -164,7 +165,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and 
 
 Measured on this machine, one thread per ngspice run. The last clean-clone `.ci/run` that finished, with an empty HOME, took 36 minutes on 8 cores (178 CPU-minutes in the first such run), with both configurations of that time side by side, which is over the 30 minutes aimed at. Most of it is the eleven transistor modulator runs (three corners and five mismatch samples for the modulator rows, three more inside model_agreement) on the extracted core. The model benches and the model fault take about 55 CPU-minutes of it.
 
-A clean-clone `.ci/run` of the circuit as it stands, with the modulator at trtol 3 and the fit's read after the input step, ended in SIGNOFF PASS for signoff/arlem.toml in 78.5 minutes and 386 CPU-minutes on 8 cores, with two record sweeps of `make records-bias` running beside it for its first part; the spec check took 3530 s and the model fault 1100 s of it. That is still far over the 30 minutes aimed at. Before it, no clean-clone run of the circuit as it stands had finished. Three were stopped on a machine shared with other simulations, where the injection bench ran past its 20 minutes and the model bench past its 15. Those time-outs are now 45 and 40 minutes, the modulator's 80 and model_agreement's 100, because a modulator run of the circuit as it stands had reached only 43 of its 109.5 us after 19 minutes beside the other CI runs. Two modulator runs at tt side by side on an otherwise quiet machine reached 18.3 us of simulated time with the OTA's second stage at twice its current and 17.7 us without it in the same 190 s (run folders build/speed of two copies of the project, stopped there), so the second-stage repair costs no simulation time. The first periods include the reset and run slower than a whole run's average, so these runs give no CPU time for a whole run. The dump fit of the model bench gained eight runs of 16 to 20 CPU-seconds each, and the comparator bench runs at reltol 1e-6 in about 30 s.
+A clean-clone `.ci/run` of the circuit as it stands, with the modulator at trtol 3 and the fit's read after the input step, ended in SIGNOFF PASS for signoff/arlem.toml in 78.5 minutes and 386 CPU-minutes on 8 cores, with two record sweeps of `make records-bias` running beside it for its first part; the spec check took 3530 s and the model fault 1100 s of it. That is still far over the 30 minutes aimed at. A second clean-clone `.ci/run` with an empty HOME, of the same circuit with the model curves remade, ended in the same verdicts with the same figures in build/signoff/arlem/spec/values.csv (model_sndr 79.9, 78.9 and 78.3 dB), in 114 minutes and 459 CPU-minutes on 8 cores, with two transistor sine runs beside it throughout; the spec check took 5234 s and the model fault 1511 s. A run started before it beside four sine runs had its injection bench stopped at the 45-minute time-out and was abandoned. Before the first of these, no clean-clone run of the circuit as it stands had finished. Three were stopped on a machine shared with other simulations, where the injection bench ran past its 20 minutes and the model bench past its 15. Those time-outs are now 45 and 40 minutes, the modulator's 80 and model_agreement's 100, because a modulator run of the circuit as it stands had reached only 43 of its 109.5 us after 19 minutes beside the other CI runs. Two modulator runs at tt side by side on an otherwise quiet machine reached 18.3 us of simulated time with the OTA's second stage at twice its current and 17.7 us without it in the same 190 s (run folders build/speed of two copies of the project, stopped there), so the second-stage repair costs no simulation time. The first periods include the reset and run slower than a whole run's average, so these runs give no CPU time for a whole run. The dump fit of the model bench gained eight runs of 16 to 20 CPU-seconds each, and the comparator bench runs at reltol 1e-6 in about 30 s.
 
 | bench | CPU time per corner |
 |---|---|
@@ -179,7 +180,7 @@ A clean-clone `.ci/run` of the circuit as it stands, with the modulator at trtol
 | model_agreement (the same fit, then 272 periods of the transistor modulator) | 11.3 min at tt |
 | fault gmc_zero_resistor_short (model at every corner) | 3.1 min |
 | flow (OpenROAD, sky130hd, both Liberty corners) | 1.5 min, once |
-| sine (make sine-typ, outside CI) | 3.1 h for 8448 periods on the earlier schematic; about 2 CPU-s a period on an idle core and 5.6 to 6.1 on a shared one with the drawn core |
+| sine (make sine-typ, outside CI) | 3.1 h for 8448 periods on the earlier schematic; on the drawn core about 2 CPU-s a period on an idle core and 5.6 to 6.1 on a shared one at trtol 1; at trtol 3 over 4 h for 4352 periods (5 cycles in 4096 after 256) on a loaded machine, unfinished |
 
 ### Modulator run
 

@@ -89,15 +89,15 @@ The drawn first integrator with its DAC has its own configuration (signoff/arlem
 
 ![Output spectrum of the model at -6 dBFS, tt](plots/model_spectrum_tt.png)
 
-Model. `make model-curve` on 2026-12-22, run folder build/model/curve-tt/spec/model_curve/tt. Source: real-number model fitted at tt from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics.
+Model. `make model-curve` on 2026-12-23, run folder build/model/curve-tt/spec/model_curve/tt. Source: real-number model fitted at tt from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics.
 
 ### SNDR of the model against input level
 
 ![SNDR of the model against input level](plots/model_sndr_vs_level.png)
 
-Model. `make model-curve` on 2026-12-22, run folder build/model/curve-ff_hot/spec/model_curve/ff_hot; `make model-curve` on 2026-12-22, run folder build/model/curve-tt/spec/model_curve/tt. Source: real-number model fitted at ff_hot from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics; real-number model fitted at tt from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics.
+Model. `make model-curve` on 2026-12-23, run folder build/model/curve-ff_hot/spec/model_curve/ff_hot; `make model-curve` on 2026-12-23, run folder build/model/curve-ss_cold/spec/model_curve/ss_cold; `make model-curve` on 2026-12-23, run folder build/model/curve-tt/spec/model_curve/tt. Source: real-number model fitted at ff_hot from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics; real-number model fitted at ss_cold from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics; real-number model fitted at tt from extracted arlem_frontend with arlem_bias, arlem_gmc and arlem_comparator from their schematics.
 
-At -6 dBFS the model gives 78.3 dB at ff_hot, 79.7 dB at tt.
+At -6 dBFS the model gives 78.4 dB at ff_hot, 79.2 dB at ss_cold, 80.5 dB at tt.
 
 ### Charge per period against input, four slots and one, tt
 
@@ -170,10 +170,9 @@ The items below stand in signoff/pending, each with its reason. A row of a confi
 
 | item | reason |
 |---|---|
-| transistor_sndr | no transistor sine run at tt of the circuit as it stands has finished: runs of 4096 periods after 256 of settling (make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5, run folder build/sine/tt-4096) were started twice and stopped before their end, the first at 6.4 CPU-seconds a period on the shared machine, the second to free its core for the runs that judged the modulator bench's trtol; a record takes about 3.6 CPU-hours at trtol 3 on a shared machine, longer than a working session leaves beside CI; the last transistor figure, 79.8 dB with the thermal noise estimate (83.8 dB without), is of the schematic before the DAC's inverted unit, the drawn core, the comparator repair and the OTA's second stage at twice its current |
-| transistor_sndr_ss_cold | no transistor sine run at ss_cold of the circuit as it stands has finished, for the reason given under transistor_sndr (run folder build/sine/ss_cold-4096); the review's run on the circuit before the comparator repair and the OTA's second stage at twice its current read 71.6 dB without noise and a third harmonic of -74.5 dBc; the model fitted on the circuit as it stands, with x1 read after the input step has settled, reads a power mean of 80.3 dB without noise over 16 phases of the same tone and record (77.3 to 84.5 dB) and 78.9 dB in model_sndr with the input noise, so the 3 dB comparison and the 72 dB at ss_cold with noise wait for the transistor run |
+| transistor_sndr | no transistor sine run at tt of the circuit as it stands has finished: runs of 4096 periods after 256 of settling (make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5, run folder build/sine/tt-4096) were started three times; the third, at trtol 3, had used 4 CPU-hours without ending, beside runs of 8192 periods (make sine-typ, stopped after 2.1 hours to free cores for CI), a clean-clone CI run and the model benches, so a record costs more than a working session leaves beside CI until the transistor run is made cheaper; the model of the circuit as it stands reads, without noise, 83.9 dB on 9 cycles in 8192 periods at the deck's phase (power mean 83.3 dB over 16 phases, 81.4 to 84.4) and 84.8 dB on 5 cycles in 4096 periods, and 79.9 dB in model_sndr with the input noise; the last transistor figure, 79.8 dB with the thermal noise estimate (83.8 dB without), is of the schematic before the DAC's inverted unit, the drawn core, the comparator repair and the OTA's second stage at twice its current |
+| transistor_sndr_ss_cold | no transistor sine run at ss_cold of the circuit as it stands has finished, for the reason given under transistor_sndr (run folder build/sine/ss_cold-4096, 4 CPU-hours without ending at trtol 3); the review's run on the circuit before the comparator repair and the OTA's second stage at twice its current read 71.6 dB without noise and a third harmonic of -74.5 dBc; the model fitted on the circuit as it stands reads, without noise, 77.9 dB with HD3 -77.9 dBc on 5 cycles in 4096 periods at the deck's phase (power mean 80.3 dB over 16 phases, 77.3 to 84.5) and 81.1 dB with HD3 -84.3 dBc on 9 cycles in 8192 periods (power mean 81.6 dB, 77.5 to 84.1), and 78.9 dB in model_sndr with the input noise, so the 3 dB comparison and the 72 dB at ss_cold with noise wait for the transistor run |
 | arlem_frontend:spec:ota_phase_margin | met at every corner with arlem_frontend extracted (96.0, 96.0 and 89.1 deg at tt, ss_cold and ff_hot); the bench biases and loads the core with arlem_bias, arlem_gmc and arlem_comparator as in the modulator, and those are not drawn, so a configuration of kind analog cannot judge the row as extracted |
 | arlem_frontend:spec:injection_nonlinearity | met at every corner with arlem_frontend extracted (0.012, 0.0025 and 0.061 % at tt, ss_cold and ff_hot); the bench's arlem_bias, arlem_gmc and arlem_comparator are not drawn, so a configuration of kind analog cannot judge the row as extracted |
 | arlem_bias:spec:bias_startup | met on the schematic, 0 us after the 100 us and 1 ms ramps at tt, ss_cold and ff_hot (signoff run signoff/arlem_bias.toml, run folder build/signoff/arlem_bias); arlem_bias is not drawn yet, so a configuration of kind analog cannot judge the row as extracted |
 | arlem_gmc:spec:gmc_cm_phase_margin | met on the schematic, 116.8 to 117.6 deg at tt, ss_cold and ff_hot (signoff run signoff/arlem_gmc.toml, run folder build/signoff/arlem_gmc); arlem_gmc_core, arlem_gmc_cmfb and the bias and comparator that the bench uses are not drawn yet, so a configuration of kind analog cannot judge the row as extracted |
-| records | make model-curve has not been run on the circuit as it stands, so the model curves in doc/records and doc/plots are of the circuit before the comparator repair and the fit's read after the input step; the other records and plots are remade with run folders under build/work/datasheet, and doc/datasheet.md is made from the clean-clone sign-off run (build/signoff/arlem and build/signoff/arlem_frontend of that clone) |
