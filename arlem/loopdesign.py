@@ -1,7 +1,9 @@
 """Loop coefficients from the (1 - 1/z)^2 prototype for the four-packet dac.
 
-The dac pulse of one bit is four exponential packets, one per slot, starting
-half a slot after the strobe, so the pulse spans Ts/8 to 9Ts/8. With the loop
+The dac pulse of one bit is four exponential packets. The first starts one
+slot after the strobe, half a slot after the sequencer takes the bit, and the
+other three start in the middle of slots 1 to 3, so the pulse spans Ts/4 to
+9Ts/8. With the loop
 filter H(s) = a2/(s Ts)^2 + a1/(s Ts), impulse-invariant mapping of that pulse
 matches the prototype's pulse response l[n] = n + 1 for every n >= 2 when
 a2 = 1 and a1 = 1 + c, c being the pulse's centroid in periods. The sample at
@@ -20,7 +22,7 @@ SLOTS = 4
 
 def packet_times(tau):
     """Start times and weights of the packets, in periods, for a unit pulse area."""
-    starts = np.array([(2 * k + 1) / 8 for k in range(SLOTS)])
+    starts = np.array([2 / 8] + [(2 * k + 1) / 8 for k in range(1, SLOTS)])
     length = 2 / 8
     kept = 1 - np.exp(-length / tau)
     return starts, length, kept
@@ -55,7 +57,7 @@ def coefficients(tau):
     return a1, a2, c, first
 
 
-def simulate(amplitude, periods, a1, a2, tau, frequency=None):
+def simulate(amplitude, periods, a1, a2, tau, frequency=None, phase=0.0):
     """Per-period exact integration of the loop; the input is held over each period."""
     this_area, this_moment = pulse_in(0, 1, tau)
     tail_area, tail_moment = pulse_in(1, 2, tau)
@@ -64,7 +66,7 @@ def simulate(amplitude, periods, a1, a2, tau, frequency=None):
     if frequency is None:
         u = np.full(periods, amplitude)
     else:
-        u = amplitude * np.sin(2 * np.pi * frequency * np.arange(periods))
+        u = amplitude * np.sin(2 * np.pi * frequency * np.arange(periods) + phase)
     x1 = x2 = 0.0
     bit = previous = 1.0
     bits = np.empty(periods)

@@ -109,10 +109,10 @@ def with_input_noise(noise_to_signal, noise_rms, peak):
     return float(-10 * np.log10(noise_to_signal + noise_rms ** 2 / (peak ** 2 / 2)))
 
 
-def model_bits(amplitude, settle, periods, cycles, tau=TAU):
+def model_bits(amplitude, settle, periods, cycles, tau=TAU, phase=0.0):
     a1, a2, _, _ = loopdesign.coefficients(tau / loopdesign.PERIOD)
     bits, peak = loopdesign.simulate(amplitude, settle + periods, a1, a2, tau / loopdesign.PERIOD,
-                                     frequency=cycles / periods)
+                                     frequency=cycles / periods, phase=phase)
     return bits[settle:], peak
 
 

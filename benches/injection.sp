@@ -7,7 +7,7 @@ injection linearity of the first integrator with its dac
 .include cells/arlem_gmc.spice
 .param th=48.828125n tstart=100n tw0=60n tw1=600n
 .param vin=0 bit=0 single=0
-.param td1={tstart + (1-single)*2*th} td2={tstart + (1-single)*4*th} td3={tstart + (1-single)*6*th}
+.param td1={tstart + (1-single)*th} td2={tstart + (1-single)*3*th} td3={tstart + (1-single)*5*th}
 .param vhi={vdd*bit} vlo={vdd*(1-bit)}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
@@ -80,7 +80,7 @@ foreach single 0 1
       meas tran vgpeak max vgabs from=90n to=600n
       meas tran cu0start find cu0 at=99n
       meas tran cu0end find cu0 at=196n
-      let t3 = 100e-9 + (1 - $single)*6*$th
+      let t3 = 100e-9 + (1 - $single)*5*$th
       let t3a = t3 - 1e-9
       let t3b = t3 + 2*$th - 1e-9
       meas tran cu3start find cu3 at=$&t3a

@@ -33,7 +33,7 @@ RRST rst0 rst_n 100
 VSINGLE single 0 0
 
 XA ip in refp refn cm clkfs clkslot clk_fs_r clk_slot_r strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 bit vdd 0 arlem
-XSEQ clk_slot_r clk_fs_r bit rst_n single strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 unknown vdd 0 arlem_sequencer_cosim
+XSEQ clk_slot_r clk_fs_r bit rst_n single strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 unknown dout vdd 0 arlem_sequencer_cosim
 
 * replicas for the ideal
 XRR1 rr1 0 0 sky130_fd_pr__res_high_po w=0.69 l=530

@@ -29,7 +29,7 @@ rsingle single 0 1k
 
 xdut clk_slot clk_fs bit rst_n single strobe
 + charge0 charge1 charge2 charge3 dumpp0 dumpp1 dumpp2 dumpp3
-+ dumpn0 dumpn1 dumpn2 dumpn3 unknown vdd 0 arlem_sequencer_cosim
++ dumpn0 dumpn1 dumpn2 dumpn3 unknown dout vdd 0 arlem_sequencer_cosim
 
 xload_strobe strobe vdd 0 smoke_load
 xload_charge0 charge0 vdd 0 smoke_load
@@ -44,10 +44,11 @@ xload_dumpn0 dumpn0 vdd 0 smoke_load
 xload_dumpn1 dumpn1 vdd 0 smoke_load
 xload_dumpn2 dumpn2 vdd 0 smoke_load
 xload_dumpn3 dumpn3 vdd 0 smoke_load
+xload_dout dout vdd 0 smoke_load
 
 .control
 set num_threads=1
-save vdd strobe charge0 dumpp0 dumpn0 unknown
+save vdd strobe charge0 dumpp0 dumpn0 unknown dout
 tran 0.2n 1.75u
 
 * the first running period carries bit 1, the next one bit 0
@@ -60,16 +61,19 @@ meas tran dumpp_rise when v(dumpp0)=$&threshold rise=1
 meas tran dumpp_fall when v(dumpp0)=$&threshold fall=1
 meas tran dumpn_rise when v(dumpn0)=$&threshold rise=1
 meas tran charge_fall when v(charge0)=$&threshold fall=1
+meas tran dout_rise when v(dout)=$&threshold rise=1
 let unknown_values = unknown_max gt threshold
 let strobe_ns = (strobe_fall - strobe_rise)*1e9
 let dump_ns = (dumpp_fall - dumpp_rise)*1e9
 let charge_gap_ns = (dumpp_rise - charge_fall)*1e9
 let bit_period_ns = (dumpn_rise - dumpp_rise)*1e9
+let dout_ns = (dout_rise - strobe_rise)*1e9
 print unknown_values
 print strobe_ns
 print dump_ns
 print charge_gap_ns
 print bit_period_ns
+print dout_ns
 .endc
 
 .end

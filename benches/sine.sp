@@ -56,7 +56,7 @@ RRST rst0 rst_n 100
 VSINGLE single 0 0
 
 XA ip in refp refn cm clkfs clkslot clk_fs_r clk_slot_r strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 bit vdd 0 arlem
-XSEQ clk_slot_r clk_fs_r bit rst_n single strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 unknown vdd 0 arlem_sequencer_cosim
+XSEQ clk_slot_r clk_fs_r bit rst_n single strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n2 n3 unknown dout vdd 0 arlem_sequencer_cosim
 
 .ic v(xa.x1p)=0.7 v(xa.x1n)=0.7
 .option klu

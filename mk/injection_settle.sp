@@ -10,7 +10,7 @@ charge that reaches the first integrator after the injection bench's window
 .param th=48.828125n tstart=100n tw0=60n tw1=600n
 .param vin=0 bit=0 single=0
 .param lset=118
-.param td1={tstart + (1-single)*2*th} td2={tstart + (1-single)*4*th} td3={tstart + (1-single)*6*th}
+.param td1={tstart + (1-single)*th} td2={tstart + (1-single)*3*th} td3={tstart + (1-single)*5*th}
 .param vhi={vdd*bit} vlo={vdd*(1-bit)}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 

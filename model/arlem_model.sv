@@ -20,8 +20,8 @@ module arlem_model;
   real kin, kin2, kin3, input_span, kin_x1x1, kin2_x1, err0, err1, err2, err3;
 
   // dac: one period moves x1 by +-(charge + charge_square u^2 + charge_x1 x1 u + sym(x1)) + asym(x1)
-  // in four packets of time constant tau, the packet of slot k starting (2k+1) ts/8 after the strobe
-  // and lasting ts/4. err, sym and asym hold their value at the edge of the fit's span of x1 beyond it.
+  // in four packets of time constant tau, each lasting ts/4. The packet of slot 0 starts ts/4 after
+  // the strobe, those of slots 1 to 3 start (2k+1) ts/8 after it. err, sym and asym hold their value at the edge of the fit's span of x1 beyond it.
   real charge, charge_square, charge_x1, sym1, sym2, sym3, asym0, asym1, asym2, asym3, tau, span;
 
   // ota: x1 rate gbw vg, limited to slew; beta = C1 / (C1 + summing node's own C)
@@ -63,8 +63,8 @@ module arlem_model;
 
   function automatic real dac_step(real lo, real hi, integer bit_value, integer previous, real level, real held);
     real share, previous_share, sign, previous_sign, per_packet;
-    share = 0.0;
-    for (int k = 0; k < 4; k++) share += packet(lo, hi, (2 * k + 1) * ts / 8.0);
+    share = packet(lo, hi, ts / 4.0);
+    for (int k = 1; k < 4; k++) share += packet(lo, hi, (2 * k + 1) * ts / 8.0);
     // the last packet of the period before runs on past this strobe
     previous_share = packet(lo + ts, hi + ts, 7.0 * ts / 8.0);
     sign = (bit_value != 0) ? -1.0 : 1.0;

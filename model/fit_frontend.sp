@@ -8,7 +8,7 @@ fit of the first integrator, its dac and its ota for the real-number model
 * x1 is read 5 ns before the first dump edge, 185 ns after the step.
 .param th=48.828125n tstart=200n
 .param vin=0 bit=0 nodac=0 xstart=0 istep=0 tstep0=500n
-.param td1={tstart + 2*th} td2={tstart + 4*th} td3={tstart + 6*th}
+.param td1={tstart + th} td2={tstart + 3*th} td3={tstart + 5*th}
 .param vhi={vdd*bit*(1-nodac)} vlo={vdd*(1-bit)*(1-nodac)}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 

@@ -7,6 +7,7 @@ module arlem_sequencer (
     input  logic       rst_n,
     input  logic       single,
     output logic       strobe,
+    output logic       dout,
     output logic [3:0] charge,
     output logic [3:0] dump_p,
     output logic [3:0] dump_n
@@ -68,30 +69,36 @@ module arlem_sequencer (
         end
 
     // period bit
-    // The bit is taken once, at the slot-0 falling edge after a strobe, and
-    // every dump of the period uses that copy.
+    // BIT is sampled by this one flop, at the slot-0 falling edge after a
+    // strobe. It is the output DOUT and sets the polarity of every dump, so
+    // a BIT that moves near the edge cannot split the DAC from the output.
     logic period_start;
-    logic period_bit;
     logic armed;
     logic armed_next;
-    logic polarity;
 
     assign period_start = strobe && slot == 2'd0;
     assign armed_next   = armed || period_start;
-    assign polarity     = period_start ? bit_in : period_bit;
 
     always_ff @(negedge clk_slot or negedge run_n)
         if (!run_n) begin
-            period_bit <= 1'b0;
-            armed      <= 1'b0;
+            dout  <= 1'b0;
+            armed <= 1'b0;
         end else if (period_start) begin
-            period_bit <= bit_in;
-            armed      <= 1'b1;
+            dout  <= bit_in;
+            armed <= 1'b1;
         end
 
     // cap windows
+    // A cap of slot 0 (every cap in SINGLE mode) cannot dump on the edge that
+    // takes the bit, so it dumps from the rising edge of slot 1 to that of
+    // slot 2 and charges from the falling edge in slot 2 to that in slot 0.
+    // The other caps dump from the falling edge in their slot and charge for
+    // the two slots from the rising edge two slots after it.
+    logic [3:0] first;
     logic [3:0] charge_next;
     logic [3:0] dump_next;
+    logic [3:0] first_charge_next;
+    logic [3:0] first_dump_next;
 
     for (genvar k = 0; k < 4; k++) begin : g_cap
         localparam logic [1:0] DUMP_SLOT = k;
@@ -104,23 +111,48 @@ module arlem_sequencer (
         assign dump_next[k]   = armed_next && slot == own_slot;
     end
 
+    assign first             = single_mode ? 4'b1111 : 4'b0001;
+    assign first_charge_next = {4{aligned && slot[1]}} & first;
+    assign first_dump_next   = {4{armed && next_slot == 2'd1}} & first;
+
+    // rising-edge windows: strobe, other charges, first dumps
+    logic [3:0] other_charge;
+    logic [3:0] first_dump_p;
+    logic [3:0] first_dump_n;
+
     always_ff @(posedge clk_slot or negedge run_n)
         if (!run_n) begin
-            strobe <= 1'b0;
-            charge <= 4'b0000;
+            strobe       <= 1'b0;
+            other_charge <= 4'b0000;
+            first_dump_p <= 4'b0000;
+            first_dump_n <= 4'b0000;
         end else begin
-            strobe <= aligned && !next_slot[1];
-            charge <= charge_next;
+            strobe       <= aligned && !next_slot[1];
+            other_charge <= charge_next & ~first;
+            first_dump_p <= dout ? first_dump_next : 4'b0000;
+            first_dump_n <= dout ? 4'b0000 : first_dump_next;
         end
 
-    // dumps on falling edges
+    // falling-edge windows: first charges, other dumps
+    logic [3:0] first_charge;
+    logic [3:0] other_dump_p;
+    logic [3:0] other_dump_n;
+
     always_ff @(negedge clk_slot or negedge run_n)
         if (!run_n) begin
-            dump_p <= 4'b0000;
-            dump_n <= 4'b0000;
+            first_charge <= 4'b0000;
+            other_dump_p <= 4'b0000;
+            other_dump_n <= 4'b0000;
         end else begin
-            dump_p <= polarity ? dump_next : 4'b0000;
-            dump_n <= polarity ? 4'b0000 : dump_next;
+            first_charge <= first_charge_next;
+            other_dump_p <= dout ? dump_next & ~first : 4'b0000;
+            other_dump_n <= dout ? 4'b0000 : dump_next & ~first;
         end
+
+    // The two flops of a window never change on the same edge, and first
+    // is a strap, so the outputs do not glitch.
+    assign charge = other_charge | first_charge;
+    assign dump_p = other_dump_p | first_dump_p;
+    assign dump_n = other_dump_n | first_dump_n;
 
 endmodule

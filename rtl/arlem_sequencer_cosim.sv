@@ -4,7 +4,7 @@
 // vectors run from 0 upwards and bit i is d_cosim pin i.
 module arlem_sequencer_cosim (
     input  logic [0:4]  pins_in,
-    output logic [0:13] pins_out
+    output logic [0:14] pins_out
 );
 
     logic       clk_slot;
@@ -13,6 +13,7 @@ module arlem_sequencer_cosim (
     logic       rst_n;
     logic       single;
     logic       strobe;
+    logic       dout;
     logic [3:0] charge;
     logic [3:0] dump_p;
     logic [3:0] dump_n;
@@ -27,6 +28,7 @@ module arlem_sequencer_cosim (
         .rst_n   (rst_n),
         .single  (single),
         .strobe  (strobe),
+        .dout    (dout),
         .charge  (charge),
         .dump_p  (dump_p),
         .dump_n  (dump_n)
@@ -42,14 +44,14 @@ module arlem_sequencer_cosim (
 
     initial #1 armed = 1'b1;
 
-    always @(armed or pins_in or rst_n or strobe or charge or dump_p or dump_n)
-        #1 if (armed && (^{pins_in, rst_n, strobe, charge, dump_p, dump_n}) === 1'bx)
+    always @(armed or pins_in or rst_n or strobe or dout or charge or dump_p or dump_n)
+        #1 if (armed && (^{pins_in, rst_n, strobe, dout, charge, dump_p, dump_n}) === 1'bx)
             unknown = 1'b1;
 
     assign pins_out = {strobe,
                        charge[0], charge[1], charge[2], charge[3],
                        dump_p[0], dump_p[1], dump_p[2], dump_p[3],
                        dump_n[0], dump_n[1], dump_n[2], dump_n[3],
-                       unknown};
+                       unknown, dout};
 
 endmodule

@@ -16,6 +16,7 @@ module arlem_sequencer_tb;
     logic       rst_n    = 1'b1;
     logic       single   = 1'b0;
     logic       strobe;
+    logic       dout;
     logic [3:0] charge;
     logic [3:0] dump_p;
     logic [3:0] dump_n;
@@ -27,6 +28,7 @@ module arlem_sequencer_tb;
         .rst_n   (rst_n),
         .single  (single),
         .strobe  (strobe),
+        .dout    (dout),
         .charge  (charge),
         .dump_p  (dump_p),
         .dump_n  (dump_n)
@@ -87,16 +89,26 @@ module arlem_sequencer_tb;
     // The bit of each period is drawn when STROBE rises and reaches BIT
     // 5 ns to 30 ns later. BIT is x from a reset until the first decision
     // after it, so a dump taken before a valid bit shows up as unknown.
+    // In one period of four BIT flips again 55 ns to 90 ns after STROBE,
+    // after the sequencer has taken it, and the dumps and DOUT must keep
+    // the bit taken.
     logic period_bit [0:7];
+    int   late_flips = 0;
 
     always @(posedge strobe) begin
         logic next_bit;
         real  delay_ns;
+        real  flip_ns;
 
         next_bit = $random(seed) & 1;
         delay_ns = 5.0 + ($unsigned($random(seed)) % 26);
+        flip_ns  = 55.0 + ($unsigned($random(seed)) % 36);
         period_bit[period % 8] = next_bit;
         bit_in <= #(delay_ns) next_bit;
+        if ($unsigned($random(seed)) % 4 == 0) begin
+            bit_in <= #(flip_ns) !next_bit;
+            late_flips++;
+        end
     end
 
     // reference schedule
@@ -117,32 +129,42 @@ module arlem_sequencer_tb;
         logic [3:0] dump_p_expected;
         logic [3:0] dump_n_expected;
         logic       strobe_expected;
+        logic       dout_expected;
 
         if (!rst_n) begin
-            if ({strobe, charge, dump_p, dump_n} !== 13'b0)
-                fail($sformatf("outputs %b while RST_N is low", {strobe, charge, dump_p, dump_n}));
+            if ({strobe, dout, charge, dump_p, dump_n} !== 14'b0)
+                fail($sformatf("outputs %b while RST_N is low", {strobe, dout, charge, dump_p, dump_n}));
             return;
         end
         if (!released)
             return;
-        if ((^{strobe, charge, dump_p, dump_n}) === 1'bx) begin
+        if ((^{strobe, dout, charge, dump_p, dump_n}) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= SHOWN_MESSAGES)
-                $display("UNKNOWN %0.3f ns h%0d: %b", $realtime, half, {strobe, charge, dump_p, dump_n});
+                $display("UNKNOWN %0.3f ns h%0d: %b", $realtime, half, {strobe, dout, charge, dump_p, dump_n});
             return;
         end
 
         if (!started && half == 0 && period - release_period > START_PERIODS)
             fail("no strobe within three periods of reset release");
 
+        // A cap of slot 0 dumps in h2 and h3 and charges in h5 to h0, the
+        // others dump from h(2k+1) for two half-slots and charge from
+        // h(2k+4) for four. DOUT holds the bit taken in h1 until the next h1.
         strobe_expected = started && half < 4;
+        if (started && (half >= 1 || period > start_period))
+            dout_expected = period_bit[(half >= 1 ? period : period - 1) % 8];
+        else
+            dout_expected = 1'b0;
         for (int k = 0; k < 4; k++) begin
             int own;
+            int first_half;
             int dump_period;
             own = mode ? 0 : k;
-            charge_window[k] = in_window(2 * own + 4, 4, half);
-            dump_period = (half == 0) ? period - 1 : period;
-            if (started && dump_period >= start_period && in_window(2 * own + 1, 2, half)) begin
+            first_half = own == 0 ? 2 : 2 * own + 1;
+            charge_window[k] = in_window(own == 0 ? 5 : 2 * own + 4, 4, half);
+            dump_period = (half < first_half) ? period - 1 : period;
+            if (started && dump_period >= start_period && in_window(first_half, 2, half)) begin
                 dump_p_expected[k] = period_bit[dump_period % 8];
                 dump_n_expected[k] = !period_bit[dump_period % 8];
                 dumps_seen[mode]++;
@@ -155,6 +177,8 @@ module arlem_sequencer_tb;
 
         if (strobe !== strobe_expected)
             fail($sformatf("STROBE %b, expected %b", strobe, strobe_expected));
+        if (dout !== dout_expected)
+            fail($sformatf("DOUT %b, expected %b", dout, dout_expected));
         if (charge !== charge_expected)
             fail($sformatf("CHARGE %b, expected %b", charge, charge_expected));
         if (dump_p !== dump_p_expected || dump_n !== dump_n_expected)
@@ -178,7 +202,7 @@ module arlem_sequencer_tb;
         started    = 1'b0;
         bit_in     = 1'bx;
         #0.01;
-        if (!rst_n && {strobe, charge, dump_p, dump_n} !== 13'b0)
+        if (!rst_n && {strobe, dout, charge, dump_p, dump_n} !== 14'b0)
             fail("outputs not cleared by RST_N");
     end
 
@@ -195,10 +219,10 @@ module arlem_sequencer_tb;
     realtime    charge_fall [0:3] = '{-1.0e6, -1.0e6, -1.0e6, -1.0e6};
     realtime    dump_fall   [0:3] = '{-1.0e6, -1.0e6, -1.0e6, -1.0e6};
 
-    always @(strobe or charge or dump_p or dump_n) begin
+    always @(strobe or dout or charge or dump_p or dump_n) begin
         if ($realtime != edge_time && $realtime != reset_time)
             fail("an output moved between clock edges");
-        if (released && (^{strobe, charge, dump_p, dump_n}) === 1'bx)
+        if (released && (^{strobe, dout, charge, dump_p, dump_n}) === 1'bx)
             unknown_outputs++;
 
         for (int k = 0; k < 4; k++) begin
@@ -266,8 +290,10 @@ module arlem_sequencer_tb;
             fail($sformatf("%0d of 16 runs started", starts));
         if (dumps_seen[0] == 0 || dumps_seen[1] == 0)
             fail("a mode was never exercised");
-        $display("checked %0d dump half-slots in four-slot mode and %0d in single mode",
-                 dumps_seen[0], dumps_seen[1]);
+        if (late_flips == 0)
+            fail("BIT never flipped after it was taken");
+        $display("checked %0d dump half-slots in four-slot mode and %0d in single mode, %0d late flips of BIT",
+                 dumps_seen[0], dumps_seen[1], late_flips);
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

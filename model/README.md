@@ -15,7 +15,7 @@ Time advances in steps h of Ts/128 or less from each strobe. x1, vg and y are di
 | gm-C | g = knee tanh(x1 / knee), zero += (g - zero)(1 - exp(-h/tzero)), vc2 += (w2 g - leak y) h, y = vc2 + rz zero, clipped to +-ylimit |
 | comparator | at each strobe, bit = 1 when y > threshold |
 
-A packet of slot k starts (2k+1) Ts/8 after the strobe, lasts Ts/4 and decays with tau, the packet time constant (15 ns, the design value). share(h) is the part of its charge that falls in the step, and the last packet of a period runs on past the next strobe. err, sym and asym are cubic polynomials in x1, held at their value at the edge of the fitted span of x1 (about +-0.73 V) beyond it. The input's square and cube and the terms that cross it with x1 or the bit are held in the same way at the edge of the dump runs' inputs (input_span, 0.7 V), so only kin u carries an input beyond it, near full scale. The gm-C's curve is a tanh with the fitted cubic term, so it saturates instead of folding back outside the fitted +-0.4 V, and its output clips at the measured swing. Both matter after reset, when x1 reaches 1.1 V and y its swing before the first strobe. The summing-node equation conserves charge: what x1 has not yet taken sits on the virtual ground, and beta is C1 over the node's whole capacitance.
+The packet of slot 0 starts Ts/4 after the strobe, one half-slot after the sequencer takes the bit, and a packet of slot k from 1 to 3 starts (2k+1) Ts/8 after it. Each lasts Ts/4 and decays with tau, the packet time constant (15 ns, the design value). share(h) is the part of its charge that falls in the step, and the last packet of a period runs on past the next strobe. err, sym and asym are cubic polynomials in x1, held at their value at the edge of the fitted span of x1 (about +-0.73 V) beyond it. The input's square and cube and the terms that cross it with x1 or the bit are held in the same way at the edge of the dump runs' inputs (input_span, 0.7 V), so only kin u carries an input beyond it, near full scale. The gm-C's curve is a tanh with the fitted cubic term, so it saturates instead of folding back outside the fitted +-0.4 V, and its output clips at the measured swing. Both matter after reset, when x1 reaches 1.1 V and y its swing before the first strobe. The summing-node equation conserves charge: what x1 has not yet taken sits on the virtual ground, and beta is C1 over the node's whole capacitance.
 
 ## Fit
 
