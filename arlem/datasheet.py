@@ -47,7 +47,7 @@ PINS = {
     "CHARGE": ("input", "unit k charges across the references while high"),
     "DUMPP": ("input", "unit k dumps crossed into the virtual grounds while high, for BIT = 1"),
     "DUMPN": ("input", "unit k dumps straight into the virtual grounds while high, for BIT = 0"),
-    "BIT": ("output", "modulator output, latched by the comparator's SR latch"),
+    "BIT": ("output", "comparator decision, held by its SR latch, to the sequencer's BIT"),
     "VDD": ("supply", "1.62 V to 1.98 V"),
     "VSS": ("supply", "ground"),
 }
@@ -577,8 +577,24 @@ def corner_table(corners):
 
 
 def unit_state(own_slot, half):
+    if own_slot == 0:
+        return "dump" if half in (2, 3) else "idle" if half in (1, 4) else "charge"
     offset = (half - 2 * own_slot) % 8
     return "dump" if offset in (1, 2) else "idle" if offset in (0, 3) else "charge"
+
+
+SEQUENCER_PINS = [
+    ("CLK_SLOT", "input", "", "10.24 MHz slot clock, from CLK_SLOT_R"),
+    ("CLK_FS", "input", "", "2.56 MHz frame clock, from CLK_FS_R, aligns the slot count"),
+    ("BIT", "input", "", "comparator decision, valid at most 30 ns after STROBE rises"),
+    ("RST_N", "input", "", "asynchronous reset, active low, released through two flops"),
+    ("SINGLE", "input", "", "strap: every unit dumps in slot 0's packet when high, loaded during reset"),
+    ("STROBE", "output", "0", "comparator strobe, high in h0 to h3"),
+    ("DOUT", "output", "0", "modulator output: the bit taken in h1, the one every dump of the period uses"),
+    ("CHARGE[3:0]", "output", "0", "unit k charges across the references while high"),
+    ("DUMPP[3:0]", "output", "0", "unit k dumps crossed into the virtual grounds while high, for DOUT = 1"),
+    ("DUMPN[3:0]", "output", "0", "unit k dumps straight into the virtual grounds while high, for DOUT = 0"),
+]
 
 
 def sequencer_section():
@@ -589,8 +605,14 @@ def sequencer_section():
         "10.24 MHz slot clock, and each slot into two half-slots, h0 to h7. Rising edges of CLK_SLOT start the "
         "even half-slots and falling edges the odd ones. Every output comes from a register. Slot 0 is found by "
         "sampling CLK_FS on the falling edges of CLK_SLOT, so CLK_FS only aligns the count and never clocks "
-        "the comparator. The bit of a period is taken once, on the falling edge that starts h1, and every dump "
-        "of that period uses it.", "",
+        "the comparator. BIT is taken by one flop, on the falling edge that starts h1. That flop drives DOUT "
+        "and the polarity of every dump of the period, so the output is always the bit that the DAC used, "
+        "whatever BIT does near that edge. Unit 0 cannot dump on the edge that takes the bit, so it dumps "
+        "from the rising edge that starts h2, and the other units from the falling edges that start h3, h5 "
+        "and h7. The flow checks that BIT reaches one flop (row sequencer_bit_flops).", "",
+        "| pin | direction | reset value | function |", "|---|---|---|---|",
+        *[f"| {name} | {direction} | {reset} | {use} |" for name, direction, reset, use in SEQUENCER_PINS],
+        "",
         "| parameter | value |", "|---|---|",
         f"| period, Ts (CLK_FS) | {PERIOD_NS:.3f} ns |",
         f"| slot (CLK_SLOT period) | {PERIOD_NS / 4:.3f} ns |",
@@ -601,10 +623,10 @@ def sequencer_section():
         f"| charge window of a unit | 4 half-slots, {4 * half:.1f} ns at 50 % duty |",
         f"| dump window of a unit | 2 half-slots, {2 * half:.1f} ns at 50 % duty |",
         "| gap between charge and dump, both ways | 1 half-slot |",
-        "| DAC pulse of the bit decided in h0 | Ts/8 to 9Ts/8 after STROBE rises |", "",
+        "| DAC pulse of the bit decided in h0 | Ts/4 to 9Ts/8 after STROBE rises |", "",
         "The states of the four units over one period follow. Unit 3 dumps in h7 and in h0 of the next "
         "period, across the next strobe, with the bit of its own period. In SINGLE mode every unit follows "
-        "unit 0, so the whole charge is dumped at once in h1 and h2. SINGLE is sampled while RST_N is low and "
+        "unit 0, so the whole charge is dumped at once in h2 and h3. SINGLE is sampled while RST_N is low and "
         "held until the next reset, so the clocks must run during reset.", "",
         "| half-slot | start (ns) | CLK_SLOT | STROBE | unit 0 | unit 1 | unit 2 | unit 3 | every unit, SINGLE |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -656,7 +678,8 @@ def build(arlem_values, frontend_values, root=".", records_dir="doc/records", pl
     out += pin_table(root / "cells/arlem.spice")
     out += ["", "CHARGE, DUMPP and DUMPN are four-bit buses, one bit per unit capacitor. The clock receiver "
             "outputs CLK_FS_R and CLK_SLOT_R feed the slot sequencer, whose STROBE, CHARGE, DUMPP and DUMPN "
-            "come back to the modulator.", "",
+            "come back to the modulator. The modulator's output is the sequencer's DOUT (Slot sequencer "
+            "timing, below), not BIT.", "",
             "## Operating conditions", "",
             "| parameter | value |", "|---|---|",
             "| supply, VDD | 1.62 V to 1.98 V |",

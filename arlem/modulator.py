@@ -1,8 +1,10 @@
 """Figures of the modulator deck: bitstream mean, its ideal, supply power.
 
 Reads the records that benches/modulator.sp echoes:
-    modulator_bit n=N v=VOLTS                      one per period of the window
+    modulator_bit n=N v=VOLTS bit=VOLTS x1=VOLTS edge=SECONDS   one per period of the window
     modulator_window vin= vref= vdd= r1= cu= c1= x1_start= x1_end= idd= iref= unknown=
+v is DOUT mid-period, bit is BIT then, x1 is read one slot-clock half-period after the strobe, and
+edge is BIT's last edge after the strobe (negative for none).
 gain_error_pct is 100 (mean_corrected / mean_ideal - 1), negative when the loop balances
 as if the dac delivered more than 8 Cu Vref a period.
 """
@@ -12,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arlem import bitstream
+from arlem import bitstream, decisions
 from arlem.report import MeasurementError, figure, log_path, parse_number, print_figures, records, single_record
 
 WINDOW = 256
@@ -20,17 +22,40 @@ GAIN_SMALLEST = 0.05
 FIELDS = ("vin", "vref", "vdd", "r1", "cu", "c1", "x1_start", "x1_end", "idd", "iref", "unknown")
 
 
-def read(lines):
-    bits = {}
+PERIOD_FIELDS = ("v", "bit", "x1", "edge")
+
+
+def read_periods(lines):
+    periods = {}
     for fields in records(lines, "modulator_bit"):
         index = int(parse_number(fields.get("n", ""), "bit index"))
-        if index in bits:
+        if index in periods:
             raise MeasurementError(f"bit {index} was sampled twice")
-        bits[index] = parse_number(fields.get("v", ""), f"bit {index}")
+        periods[index] = [parse_number(fields.get(name, ""), f"{name} of bit {index}") for name in PERIOD_FIELDS]
+    if sorted(periods) != list(range(WINDOW)):
+        raise MeasurementError(f"expected bits 0 to {WINDOW - 1}, found {len(periods)}")
+    return np.array([periods[k] for k in range(WINDOW)])
+
+
+def read(lines):
     window = single_record(lines, "modulator_window", FIELDS)
-    if sorted(bits) != list(range(WINDOW)):
-        raise MeasurementError(f"expected bits 0 to {WINDOW - 1}, found {len(bits)}")
-    return np.array([bits[k] for k in range(WINDOW)]), window
+    return read_periods(lines)[:, 0], window
+
+
+def decision_figures(lines, window):
+    """The checks of DOUT against the dac's charge in x1 and against BIT."""
+    table = read_periods(lines)
+    dout = decisions.levels(table[:, 0], window["vdd"], "DOUT")
+    bit = decisions.levels(table[:, 1], window["vdd"], "BIT")
+    x1 = np.append(table[:, 2], window["x1_end"])
+    missed, step, residual = decisions.dac_disagreements(x1, np.full(WINDOW, window["vin"]), dout)
+    return [
+        figure("dac_disagreements", missed),
+        figure("dac_step_mv", 1e3 * step),
+        figure("dac_residual_uv", 1e6 * residual),
+        figure("bit_disagreements", decisions.bit_disagreements(bit, dout)),
+        figure("bit_edge_latest_ns", decisions.latest_edge_ns(table[:, 3])),
+    ]
 
 
 def figures(lines):
@@ -58,7 +83,7 @@ def figures(lines):
         figure("supply_uw", 1e6 * window["vdd"] * abs(window["idd"])),
         figure("reference_ua", 1e6 * abs(window["iref"])),
     ]
-    return out
+    return out + decision_figures(lines, window)
 
 
 def values(lines):

@@ -4,16 +4,21 @@ Reads the records that benches/sine.sp echoes:
     sine_window periods= settle= cycles= fullscale= fullscale_end= vdd= vin_max= vin_min=
                 x1_max= x1_min= x2_max= x2_min= vg_max= vg_min= unknown=
     sine_count n=N
-    sine_bit n=K v=VOLTS                 one per period of the window
-    Transient analysis time = SECONDS    from rusage
+    sine_bit n=K v=VOLTS                 one per period of the window, DOUT mid-period
+    sine_early periods=100, then Transient analysis time = SECONDS, from rusage after 100 periods
+    sine_done, then Transient analysis time = SECONDS, for the whole run
+and, from sine.raw beside the log, BIT, DOUT, STROBE, x1 and the input, to check every period's
+DOUT against the dac's charge in x1 and against BIT.
 """
 import argparse
 import re
 import sys
+import time
+from pathlib import Path
 
 import numpy as np
 
-from arlem import bitstream, loopdesign
+from arlem import bitstream, decisions, loopdesign, rawfile
 from arlem.report import MeasurementError, figure, log_path, parse_number, print_figures, records, single_record
 
 RATE = 1 / bitstream.PERIOD
@@ -25,6 +30,7 @@ INPUT_NOISE_UV = 28.9
 FIELDS = ("periods", "settle", "cycles", "fullscale", "fullscale_end", "vdd", "vin_max", "vin_min",
           "x1_max", "x1_min", "x2_max", "x2_min", "vg_max", "vg_min", "unknown")
 CPU = re.compile(r"^Transient analysis time = (\S+)\s*$")
+EARLY_PERIODS = 100
 
 
 def hann(length):
@@ -144,12 +150,69 @@ def read(lines):
     if sorted(bits) != list(range(periods)):
         raise MeasurementError(f"expected bits 0 to {periods - 1}, found {len(bits)}")
 
-    cpu = [CPU.match(line.strip()) for line in lines]
-    cpu = [match.group(1) for match in cpu if match]
-    if len(cpu) != 1:
-        raise MeasurementError("the deck did not report its transient CPU time once")
-    window["cpu_s"] = parse_number(cpu[0], "transient CPU time")
+    window["cpu_early_s"] = cpu_after(lines, "sine_early")
+    window["cpu_s"] = cpu_after(lines, "sine_done")
     return np.array([bits[k] for k in range(periods)]), window
+
+
+def cpu_after(lines, tag):
+    """The transient CPU time that rusage printed next after the line that starts with tag."""
+    marks = [number for number, line in enumerate(lines) if line.split()[:1] == [tag]]
+    if len(marks) != 1:
+        raise MeasurementError(f"expected one {tag} line, found {len(marks)}")
+    for line in lines[marks[0] + 1:]:
+        match = CPU.match(line.strip())
+        if match:
+            return parse_number(match.group(1), f"transient CPU time after {tag}")
+    raise MeasurementError(f"no transient CPU time after {tag}")
+
+
+def crossings(time, volts, level, rising_only=False):
+    """Times at which volts crosses level, by linear interpolation."""
+    above = volts >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if rising_only:
+        index = index[above[index + 1]]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decision_figures(raw_path, vdd):
+    """DOUT against the dac's charge in x1 and against BIT, for every whole period in sine.raw."""
+    data = rawfile.read(raw_path)
+    for name in ("time", "v(bit)", "v(dout)", "v(strobe)", "x1", "vinput"):
+        if name not in data:
+            raise MeasurementError(f"{raw_path} lacks {name}")
+    time, half = data["time"], vdd / 2
+    period = bitstream.PERIOD
+    strobes = crossings(time, data["v(strobe)"], half, rising_only=True)
+    strobes = strobes[(strobes + period / 8 >= time[0]) & (strobes + period <= time[-1])]
+    if len(strobes) < 17:
+        raise MeasurementError(f"{raw_path} holds {len(strobes)} whole periods")
+
+    x1 = np.interp(strobes + period / 8, time, data["x1"])
+    starts = strobes[:-1]
+    inputs = np.interp(starts + 5 * period / 8, time, data["vinput"])
+    dout = decisions.levels(np.interp(starts + period / 2, time, data["v(dout)"]), vdd, "DOUT")
+    bit = decisions.levels(np.interp(starts + period / 2, time, data["v(bit)"]), vdd, "BIT")
+    missed, step, residual = decisions.dac_disagreements(x1, inputs, dout)
+
+    # last BIT edge in each period, from its strobe to the next
+    edges = crossings(time, data["v(bit)"], half)
+    slot = np.searchsorted(strobes, edges, side="right") - 1
+    lags = np.full(len(starts), -1.0)
+    inside = (slot >= 0) & (slot < len(starts))
+    for index, edge in zip(slot[inside], edges[inside]):
+        lags[index] = edge - strobes[index]
+
+    return [
+        figure("checked_periods", len(starts)),
+        figure("dac_disagreements", missed),
+        figure("dac_step_mv", 1e3 * step),
+        figure("dac_residual_uv", 1e6 * residual),
+        figure("bit_disagreements", decisions.bit_disagreements(bit, dout)),
+        figure("bit_edge_latest_ns", decisions.latest_edge_ns(lags)),
+    ]
 
 
 def figures(lines, noise_uv=INPUT_NOISE_UV):
@@ -193,7 +256,50 @@ def figures(lines, noise_uv=INPUT_NOISE_UV):
         figure("vg_peak_mv", 1e3 * max(window["vg_max"], -window["vg_min"])),
         figure("periods", periods),
         figure("cpu_s", window["cpu_s"]),
+        figure("cpu_s_per_period_early", window["cpu_early_s"] / EARLY_PERIODS),
+        figure("cpu_h_projected", window["cpu_early_s"] / EARLY_PERIODS * (settle + periods) / 3600),
     ]
+
+
+def all_figures(lines, noise_uv, raw_path):
+    _, window = read(lines)
+    return figures(lines, noise_uv) + decision_figures(raw_path, window["vdd"])
+
+
+def budget(lines, periods, limit_min):
+    """None until the run has printed its early CPU time, then the projection and whether it fits."""
+    try:
+        early = cpu_after(lines, "sine_early")
+    except MeasurementError:
+        return None
+    projected_min = early / EARLY_PERIODS * periods / 60
+    return early / EARLY_PERIODS, projected_min, projected_min <= limit_min
+
+
+def watch(log, periods, limit_min, polls, interval_s=10.0):
+    """Wait for a running sine deck's early CPU time and say whether the record fits its limit.
+
+    log may be a glob pattern, because signoff names the run folder after the --at values. Returns
+    0 when it fits, 1 when it does not or the run ended without the line, and 2 when the line did
+    not come within the given count of polls.
+    """
+    for _ in range(polls):
+        found = sorted(Path("/").glob(str(Path(log).resolve())[1:])) if "*" in str(log) else [Path(log)]
+        path = found[0] if found else Path(log)
+        lines = path.read_text(errors="replace").splitlines() if path.is_file() else []
+        result = budget(lines, periods, limit_min)
+        if result is not None:
+            per_period, projected_min, fits = result
+            print(f"sine budget: {per_period:.3f} CPU-s a period over the first {EARLY_PERIODS} periods, "
+                  f"{projected_min:.0f} CPU-min projected for {periods} periods, limit {limit_min:.0f} min: "
+                  f"{'fits' if fits else 'does not fit'}", flush=True)
+            return 0 if fits else 1
+        if any(line.startswith("sine_done") for line in lines):
+            print("sine budget: the run ended without its early CPU time", flush=True)
+            return 1
+        time.sleep(interval_s)
+    print(f"sine budget: no early CPU time after {polls} polls", flush=True)
+    return 2
 
 
 def main(argv=None):
@@ -201,8 +307,16 @@ def main(argv=None):
     parser.add_argument("log", nargs="?", help="deck output (default $SIGNOFF_DIR/run.log)")
     parser.add_argument("--noise-uv", type=float, default=INPUT_NOISE_UV,
                         help="input-referred noise in band, uV rms, from the noise bench")
+    parser.add_argument("--watch", type=int, metavar="PERIODS",
+                        help="wait for the running deck's early CPU time and project it to PERIODS")
+    parser.add_argument("--limit-min", type=float, default=300.0, help="CPU minutes a record may take")
+    parser.add_argument("--polls", type=int, default=2160, help="polls of 10 s before the watch gives up")
     args = parser.parse_args(argv)
-    return print_figures("sine", lambda lines: figures(lines, args.noise_uv), log_path(args.log))
+    if args.watch:
+        return watch(log_path(args.log), args.watch, args.limit_min, args.polls)
+    log = log_path(args.log)
+    raw = Path(log).parent / "sine.raw"
+    return print_figures("sine", lambda lines: all_figures(lines, args.noise_uv, raw), log)
 
 
 if __name__ == "__main__":

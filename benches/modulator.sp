@@ -1,6 +1,9 @@
 modulator on transistors at a differential dc input, +0.4 V unless vin_dc is given
-* The mean of 256 bits, sampled mid-period after 16 periods of settling, is judged by
+* The mean of 256 bits of DOUT, sampled mid-period after 16 periods of settling, is judged by
 * arlem.modulator against Vin Ts / (8 Cu Vref R1) from replicas of R1, Cu and C1 in this deck.
+* Each period also gives x1 one slot-clock half-period after the strobe, where the last packet of
+* the period before has ended, BIT mid-period and BIT's last edge, which arlem.modulator checks
+* against DOUT.
 
 .include cells/arlem_frontend.spice
 .include cells/arlem_gmc.spice
@@ -51,7 +54,7 @@ set num_threads=1
 * step then stays at tens of ps for 10 ns after every slot edge. At 3 the modulator's figures
 * hold at every corner in a third less time; at 7 the gain error at ss_cold moves 0.09 points.
 set xtrtol=3
-save vdd bit strobe unknown ip in refp refn xa.x1p xa.x1n xa.x2p xa.x2n vdd#branch vrefp#branch vrr1#branch vrcu#branch vrc1#branch
+save vdd bit dout strobe unknown ip in refp refn xa.x1p xa.x1n xa.x2p xa.x2n vdd#branch vrefp#branch vrr1#branch vrcu#branch vrc1#branch
 tran 1n 109.5u 0 2n
 
 * window from the 17th strobe
@@ -85,18 +88,29 @@ let tbit = tfirst + ts/2
 let y = v(xa.x2p) - v(xa.x2n)
 meas tran x1_first find x1 at=$&tfirst
 meas tran y_first find y at=$&tfirst
-meas tran bit_first find v(bit) at=$&tbit
+meas tran bit_first find v(dout) at=$&tbit
 echo "modulator_start x1=$&x1_first y=$&y_first bit=$&bit_first"
 echo "modulator_window vin=$&vin vref=$&vref vdd=$&supply r1=$&r1 cu=$&cu c1=$&c1 x1_start=$&x1_start x1_end=$&x1_end idd=$&idd iref=$&iref unknown=$&unknown"
 
-* one bit per period, mid-period
-* b is set to mid-rail first, so a measure that fails leaves a value that the post script refuses
+* one bit per period: DOUT and BIT mid-period, x1 after the last packet, BIT's last edge
+* A measure that fails leaves its vector as it was, so DOUT, BIT and x1 are first set to values
+* that the post script refuses, and the edge to one before the strobe, read as no edge.
 let n = 0
 while n < 256
-  let t = tstart + n*ts + ts/2
+  let tstrobe = tstart + n*ts
+  let tmid = tstrobe + ts/2
+  let tread = tstrobe + ts/8
+  let tnext = tstrobe + ts
+  let d = half
   let b = half
-  meas tran b find v(bit) at=$&t
-  echo "modulator_bit n=$&n v=$&b"
+  let xr = 1e3
+  let e = -1
+  meas tran d find v(dout) at=$&tmid
+  meas tran b find v(bit) at=$&tmid
+  meas tran xr find x1 at=$&tread
+  meas tran e when v(bit)=$&half cross=last from=$&tstrobe to=$&tnext
+  let lag = e - tstrobe
+  echo "modulator_bit n=$&n v=$&d bit=$&b x1=$&xr edge=$&lag"
   let n = n + 1
 end
 .endc

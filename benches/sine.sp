@@ -2,8 +2,9 @@ modulator on transistors with a -6 dBFS sine
 * The sine's peak is half of this corner's full scale 8 Cu Vref R1 / Ts, from replicas of R1 and Cu
 * that are tracked over the first microsecond and then held. The tone is coherent and bin-centred,
 * with a whole number (cycles) of sine periods in the window of periods bits. Data are kept from the
-* middle of the first window period on, and arlem.sine reads one bit per period and the peaks of
-* x1, x2 and the virtual ground.
+* middle of the first window period on, and arlem.sine reads one bit of DOUT per period and the
+* peaks of x1, x2 and the virtual ground, and from sine.raw checks DOUT against the dac's charge in
+* x1 and against BIT.
 
 .include cells/arlem_frontend.spice
 .include cells/arlem_gmc.spice
@@ -13,7 +14,9 @@ modulator on transistors with a -6 dBFS sine
 .param settle=256 periods=8192 cycles=9
 .param fin={cycles/(periods*ts)}
 .param tfirst={(settle+0.5)*ts} tstop={(settle+periods-0.1)*ts}
+.param tearly={100*ts}
 .csparam ts={ts} settle={settle} periods={periods} cycles={cycles} tfirst={tfirst} tstop={tstop}
+.csparam tearly={tearly}
 
 VDD vdd 0 {vdd}
 
@@ -66,10 +69,17 @@ set num_threads=1
 * step then stays at tens of ps for 10 ns after every slot edge. At 3 the modulator's figures
 * hold at every corner in a third less time; at 7 the gain error at ss_cold moves 0.09 points.
 set xtrtol=3
-save bit vdd unknown full ip in xa.x1p xa.x1n xa.x2p xa.x2n xa.vgp xa.vgn
+save bit dout strobe vdd unknown full ip in xa.x1p xa.x1n xa.x2p xa.x2n xa.vgp xa.vgn
 * The time step of tran is one period, so linearize gives the bit mid-period in every period.
-* The step limit stays at 2 ns as in the modulator bench.
+* The step limit stays at 2 ns as in the modulator bench. The run pauses once after 100 periods
+* to print its CPU time, from which the whole record's cost is projected.
+stop when time > $&tearly
 tran $&ts $&tstop $&tfirst 2n
+echo "sine_early periods=100"
+rusage trantime
+delete all
+resume
+echo "sine_done"
 rusage trantime
 
 * peaks over the window
@@ -77,7 +87,7 @@ let x1 = v(xa.x1p) - v(xa.x1n)
 let x2 = v(xa.x2p) - v(xa.x2n)
 let vg = v(xa.vgp) - v(xa.vgn)
 let vinput = v(ip) - v(in)
-write sine.raw v(bit) x1 x2 vg vinput
+write sine.raw v(bit) v(dout) v(strobe) x1 x2 vg vinput
 meas tran x1_max max x1
 meas tran x1_min min x1
 meas tran x2_max max x2
@@ -94,9 +104,9 @@ let full_end = held[length(held) - 1]
 let unknown = unknown_peak gt supply/2
 echo "sine_window periods=$&periods settle=$&settle cycles=$&cycles fullscale=$&full_start fullscale_end=$&full_end vdd=$&supply vin_max=$&vin_max vin_min=$&vin_min x1_max=$&x1_max x1_min=$&x1_min x2_max=$&x2_max x2_min=$&x2_min vg_max=$&vg_max vg_min=$&vg_min unknown=$&unknown"
 
-* one bit per period
-linearize v(bit)
-let bits = v(bit)
+* one bit of DOUT per period
+linearize v(dout)
+let bits = v(dout)
 let count = length(bits)
 echo "sine_count n=$&count"
 let n = 0

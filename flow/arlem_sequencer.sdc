@@ -17,7 +17,7 @@ set_clock_uncertainty -setup [expr {0.1 * $slot_period + 0.2}] \
 # Every input comes from a minimum inverter, and every output drives the gate of a minimum
 # inverter (the comparator's clock inverter for STROBE) across the core.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [all_inputs]
-set_load 0.010 [get_ports {charge[*] dump_p[*] dump_n[*]}]
+set_load 0.010 [get_ports {charge[*] dump_p[*] dump_n[*] dout}]
 set_load 0.020 [get_ports strobe]
 set_max_transition 1.0 [current_design]
 set_max_transition 0.5 [all_outputs]
@@ -51,5 +51,18 @@ set_false_path -hold -from [get_ports {rst_n single}]
 set_output_delay {*}$outside -max [expr {$slot_period - $output_budget}] [get_ports {strobe charge[*]}]
 set_output_delay {*}$outside -min 0.0 [get_ports {strobe charge[*]}]
 set_output_delay {*}$outside -clock_fall -max [expr {$slot_period - $output_budget}] \
+    [get_ports {dump_p[*] dump_n[*] dout}]
+set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {dump_p[*] dump_n[*] dout}]
+
+# The dumps of the slot-0 caps leave rising-edge flops and their charges falling-edge ones, so
+# both outputs are budgeted from either edge, each against the edge that launched it.
+set_output_delay {*}$outside -add_delay -max [expr {$slot_period - $output_budget}] \
     [get_ports {dump_p[*] dump_n[*]}]
-set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {dump_p[*] dump_n[*]}]
+set_output_delay {*}$outside -add_delay -min 0.0 [get_ports {dump_p[*] dump_n[*]}]
+set_output_delay {*}$outside -add_delay -clock_fall -max [expr {$slot_period - $output_budget}] \
+    [get_ports {charge[*]}]
+set_output_delay {*}$outside -add_delay -clock_fall -min 0.0 [get_ports {charge[*]}]
+set_false_path -rise_from [get_clocks clk_slot] -through [get_ports {charge[*] dump_p[*] dump_n[*]}] \
+    -fall_to [get_clocks clk_slot]
+set_false_path -fall_from [get_clocks clk_slot] -through [get_ports {charge[*] dump_p[*] dump_n[*]}] \
+    -rise_to [get_clocks clk_slot]

@@ -35,6 +35,18 @@ foreach line [split [read $log] "\n"] {
 close $log
 if {$routed eq ""} { error "no violation count in $logs/5_2_route.log" }
 
+# flops that take BIT, through any buffers the flow put in front of them
+set takers {}
+foreach path_end [find_timing_paths -from [get_ports bit_in] -path_delay max \
+        -group_path_count 1000 -endpoint_path_count 1 -unique_paths_to_endpoint] {
+    set pin [$path_end pin]
+    if {[$pin is_top_level_port]} { error "bit_in reaches the port [get_full_name $pin]" }
+    lappend takers [get_full_name [$pin instance]]
+}
+set takers [lsort -unique $takers]
+puts "bit_in is taken by: $takers"
+
 figure setup_slack_ns [format %.3f [worst_slack -max]]
 figure hold_slack_ns [format %.3f [worst_slack -min]]
 figure route_violations $routed
+figure bit_in_flops [llength $takers]

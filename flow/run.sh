@@ -30,14 +30,15 @@ for corner in slow fast; do
 done
 
 # worst of both corners; every figure must be found at both
-awk '/^FIGURE (setup_slack_ns|hold_slack_ns|route_violations) = -?[0-9.]+$/ {
+awk '/^FIGURE (setup_slack_ns|hold_slack_ns|route_violations|bit_in_flops) = -?[0-9.]+$/ {
         name = $2; value = $4 + 0; seen[name]++
         if (!(name in worst) || value < worst[name]) worst[name] = value
-        if (name == "route_violations" && value > worst[name]) worst[name] = value
+        if ((name == "route_violations" || name == "bit_in_flops") && value > worst[name]) worst[name] = value
      }
      END {
-        if (seen["setup_slack_ns"] != 2 || seen["hold_slack_ns"] != 2 || seen["route_violations"] != 2) exit 1
-        printf "setup_slack_ns = %.3f\nhold_slack_ns = %.3f\nroute_violations = %d\n",
-            worst["setup_slack_ns"], worst["hold_slack_ns"], worst["route_violations"]
+        if (seen["setup_slack_ns"] != 2 || seen["hold_slack_ns"] != 2 || seen["route_violations"] != 2 \
+            || seen["bit_in_flops"] != 2) exit 1
+        printf "setup_slack_ns = %.3f\nhold_slack_ns = %.3f\nroute_violations = %d\nbit_in_flops = %d\n",
+            worst["setup_slack_ns"], worst["hold_slack_ns"], worst["route_violations"], worst["bit_in_flops"]
      }' "$out/judge_slow.log" "$out/judge_fast.log" \
     || { echo "flow: a figure is missing from $out/judge_slow.log or $out/judge_fast.log" >&2; exit 1; }

@@ -92,7 +92,10 @@ def test_bias_crossing_interpolates_in_either_order():
 
 
 def test_sequencer_states():
-    assert [unit_state(0, h) for h in range(8)] == ["idle", "dump", "dump", "idle"] + ["charge"] * 4
+    assert [unit_state(0, h) for h in range(8)] == ["charge", "idle", "dump", "dump", "idle", "charge", "charge",
+                                                     "charge"]
+    assert [unit_state(1, h) for h in range(8)] == ["charge", "charge", "idle", "dump", "dump", "idle", "charge",
+                                                     "charge"]
     assert [unit_state(3, h) for h in range(8)] == ["dump", "idle", "charge", "charge", "charge", "charge",
                                                      "idle", "dump"]
 

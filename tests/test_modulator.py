@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from arlem.modulator import figures, sweep
@@ -7,8 +8,22 @@ from arlem.report import MeasurementError
 STEP = 8 * 0.25e-12 * 0.8 / 6e-12
 
 
-def log(bits, unknown=0, vin=0.4, idd=-50e-6, drop_field=None, vdd=1.8, x1_end=0.0):
-    lines = [f"modulator_bit n={k} v={vdd if b > 0 else 0.0}" for k, b in enumerate(bits)]
+def log(bits, unknown=0, vin=0.4, idd=-50e-6, drop_field=None, vdd=1.8, x1_end=0.0, flipped=(),
+        bit_flipped=(), late=None):
+    """A deck log whose x1 follows DOUT, except the dac of the periods in flipped."""
+    bits = np.asarray(bits, float)
+    used = bits.copy()
+    used[list(flipped)] *= -1
+    rate = (x1_end + STEP * used.sum()) / len(bits)
+    x1 = np.concatenate([[0.0], np.cumsum(rate - STEP * used)])
+    lines = []
+    for k, b in enumerate(bits):
+        seen = -b if k in bit_flipped else b
+        edge = 3e-9 if k == 0 or bits[k] != bits[k - 1] else -1.0
+        if late is not None and k == late[0]:
+            edge = late[1]
+        lines.append(f"modulator_bit n={k} v={vdd if b > 0 else 0.0} bit={vdd if seen > 0 else 0.0} "
+                     f"x1={x1[k]:.9g} edge={edge}")
     window = dict(vin=vin, vref=0.8, vdd=vdd, r1=250e3, cu=0.25e-12, c1=6e-12,
                   x1_start=0.0, x1_end=x1_end, idd=idd, iref=-1e-6, unknown=unknown)
     if drop_field:
@@ -127,3 +142,44 @@ def test_sweep_fits_gain_and_offset(tmp_path):
 def test_sweep_of_one_run_fails(tmp_path):
     with pytest.raises(MeasurementError):
         sweep([write(tmp_path, "one.log", log(pattern(178)))])
+
+
+def alternating(ones):
+    bits = np.array(pattern(ones))
+    np.random.default_rng(7).shuffle(bits)
+    return bits
+
+
+def test_every_period_follows_dout():
+    result = values(log(alternating(178)))
+    assert result["dac_disagreements"] == 0
+    assert result["dac_step_mv"] == pytest.approx(1e3 * STEP, rel=1e-5)
+    assert result["bit_disagreements"] == 0
+    assert result["bit_edge_latest_ns"] == pytest.approx(3.0)
+
+
+def test_one_planted_flip_is_counted():
+    # the dac of period 100 takes the bit the other way, a miss of twice the step
+    result = values(log(alternating(178), flipped=[100]))
+    assert result["dac_disagreements"] == 1
+    assert result["dac_step_mv"] == pytest.approx(1e3 * STEP, rel=1e-5)
+
+
+def test_bit_against_dout_and_a_late_edge():
+    result = values(log(alternating(178), bit_flipped=[40, 41], late=(41, 50.6e-9)))
+    assert result["bit_disagreements"] == 2
+    assert result["bit_edge_latest_ns"] == pytest.approx(50.6)
+
+
+def test_dout_at_mid_supply_fails():
+    lines = log(alternating(178))
+    lines[5] = lines[5].replace(" v=0.0 ", " v=0.9 ").replace(" v=1.8 ", " v=0.9 ")
+    with pytest.raises(MeasurementError):
+        figures(lines)
+
+
+def test_missing_x1_read_fails():
+    lines = log(alternating(178))
+    lines[9] = lines[9].split(" x1=")[0] + " edge=-1"
+    with pytest.raises(MeasurementError):
+        figures(lines)

@@ -19,8 +19,9 @@ def log(bits, vdd=1.8, unknown=0, drop_field=None, cpu=True, count=None, **chang
     lines = ["sine_window " + " ".join(f"{key}={value}" for key, value in window.items()),
              f"sine_count n={len(bits) if count is None else count}"]
     lines += [f"sine_bit n={k} v={vdd if b > 0 else 0.0}" for k, b in enumerate(bits)]
+    lines[:0] = ["sine_early periods=100", "Transient analysis time = 160.5"] if cpu else []
     if cpu:
-        lines.append("Transient analysis time = 7100.5")
+        lines += ["sine_done", "Transient analysis time = 7100.5"]
     return lines
 
 
@@ -177,6 +178,8 @@ def test_figures_of_a_model_bitstream(model):
     assert result["reference_white_db"] == pytest.approx(80.0, abs=2.0)
     assert result["x1_peak_v"] == pytest.approx(0.52)
     assert result["cpu_s"] == pytest.approx(7100.5)
+    assert result["cpu_s_per_period_early"] == pytest.approx(1.605)
+    assert result["cpu_h_projected"] == pytest.approx(1.605 * (256 + PERIODS) / 3600, rel=1e-5)
 
 
 def test_unknown_value_voids_the_run(model):
@@ -223,3 +226,97 @@ def test_tone_at_another_bin_fails(model):
 def test_drifting_full_scale_fails(model):
     with pytest.raises(MeasurementError):
         sine.figures(log(model, fullscale_end=1.03))
+
+
+def write_raw(path, vectors):
+    """An ngspice binary raw file of real vectors, time first."""
+    names = list(vectors)
+    points = len(vectors["time"])
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def loop_record(periods=64, flipped=(), late=None, step=0.26, vdd=1.8):
+    """Waveforms of a loop whose dac follows DOUT except in the periods in flipped."""
+    period = 390.625e-9
+    rng = np.random.default_rng(3)
+    dout = rng.choice([-1.0, 1.0], periods)
+    time = np.arange(0, periods * period, period / 512) + 20e-9
+    index = np.floor((time - 0.3e-9) / period).astype(int)
+    phase = time - 0.3e-9 - index * period
+    strobe = np.where(phase < period / 2, vdd, 0.0)
+    used = dout.copy()
+    used[list(flipped)] *= -1
+    vinput = 0.2 * np.sin(2 * np.pi * time / (periods * period))
+    # x1 takes each period's input and dac charge as one step in the middle of its packets
+    change = 0.25 * vinput[np.searchsorted(time, np.arange(periods) * period + period / 2)] - step * used
+    x1 = np.concatenate([[0.0], np.cumsum(change)])[np.clip(index + (phase >= 3 * period / 8), 0, periods)]
+    # DOUT is taken 48.8 ns after the strobe, BIT 3 ns after it
+    held = np.clip(index - (phase < period / 8), 0, periods - 1)
+    dout_volts = np.where(dout[held] > 0, vdd, 0.0)
+    bit_index = np.clip(index - (phase < 3e-9), 0, periods - 1)
+    bit = np.where(dout[bit_index] > 0, vdd, 0.0)
+    if late is not None:
+        k, lag = late
+        window = (index == k) & (phase > lag)
+        bit[window] = vdd - bit[window]
+    return dict(time=time, **{"v(bit)": bit, "v(dout)": dout_volts, "v(strobe)": strobe}, x1=x1, vinput=vinput)
+
+
+def decision_values(tmp_path, **record):
+    path = tmp_path / "sine.raw"
+    write_raw(path, loop_record(**record))
+    return {name: float(value) for name, value in (line.split(" = ") for line in sine.decision_figures(path, 1.8))}
+
+
+def test_decisions_of_a_clean_record(tmp_path):
+    result = decision_values(tmp_path)
+    assert result["dac_disagreements"] == 0
+    assert result["bit_disagreements"] == 0
+    assert result["dac_step_mv"] == pytest.approx(260.0, rel=1e-3)
+    assert 2.5 < result["bit_edge_latest_ns"] < 4.0
+
+
+def test_one_planted_flip_in_the_record_is_counted(tmp_path):
+    assert decision_values(tmp_path, flipped=[30])["dac_disagreements"] == 1
+
+
+def test_late_bit_edge_is_reported(tmp_path):
+    result = decision_values(tmp_path, late=(20, 60e-9))
+    assert result["bit_edge_latest_ns"] == pytest.approx(60.0, abs=1.0)
+    assert result["bit_disagreements"] == 1
+
+
+def test_record_without_dout_fails(tmp_path):
+    record = loop_record()
+    del record["v(dout)"]
+    write_raw(tmp_path / "sine.raw", record)
+    with pytest.raises(MeasurementError):
+        sine.decision_figures(tmp_path / "sine.raw", 1.8)
+
+
+def test_budget_waits_for_the_early_line_and_projects_it():
+    assert sine.budget(["sine_window periods=4096"], 4352, 300) is None
+    per_period, projected, fits = sine.budget(["sine_early periods=100", "Transient analysis time = 250"],
+                                              4352, 300)
+    assert per_period == pytest.approx(2.5)
+    assert projected == pytest.approx(2.5 * 4352 / 60)
+    assert fits
+    assert not sine.budget(["sine_early periods=100", "Transient analysis time = 500"], 4352, 300)[2]
+
+
+def test_watch_of_a_finished_run_without_the_line_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("sine_done\nTransient analysis time = 10\n")
+    assert sine.watch(log, 4352, 300, polls=1, interval_s=0) == 1
+    assert sine.watch(tmp_path / "missing.log", 4352, 300, polls=2, interval_s=0) == 2
+
+
+def test_watch_finds_the_log_by_pattern(tmp_path):
+    folder = tmp_path / "spec" / "sine" / "tt_cycles_5.0_periods_4096.0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("sine_early periods=100\nTransient analysis time = 200\n")
+    assert sine.watch(tmp_path / "spec" / "sine" / "*" / "run.log", 4352, 300, polls=1, interval_s=0) == 0
