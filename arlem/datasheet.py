@@ -578,7 +578,7 @@ def corner_table(corners):
 
 def unit_state(own_slot, half):
     if own_slot == 0:
-        return "dump" if half in (2, 3) else "idle" if half in (1, 4) else "charge"
+        return "dump" if half in (2, 3, 4) else "idle" if half in (1, 5) else "charge"
     offset = (half - 2 * own_slot) % 8
     return "dump" if offset in (1, 2) else "idle" if offset in (0, 3) else "charge"
 
@@ -608,8 +608,10 @@ def sequencer_section():
         "the comparator. BIT is taken by one flop, on the falling edge that starts h1. That flop drives DOUT "
         "and the polarity of every dump of the period, so the output is always the bit that the DAC used, "
         "whatever BIT does near that edge. Unit 0 cannot dump on the edge that takes the bit, so it dumps "
-        "from the rising edge that starts h2, and the other units from the falling edges that start h3, h5 "
-        "and h7. The flow checks that BIT reaches one flop (row sequencer_bit_flops).", "",
+        "from the rising edge that starts h2 to the falling edge that starts h5, where the packet of unit 2 "
+        "starts, and charges from h6 to the end of h0. The other units dump from the falling edges that start "
+        "h3, h5 and h7. Unit 0's windows each begin on a rising-edge flop and end on a falling-edge one. The "
+        "flow checks that BIT reaches one flop (row sequencer_bit_flops).", "",
         "| pin | direction | reset value | function |", "|---|---|---|---|",
         *[f"| {name} | {direction} | {reset} | {use} |" for name, direction, reset, use in SEQUENCER_PINS],
         "",
@@ -620,13 +622,13 @@ def sequencer_section():
         "| CLK_SLOT duty | 45 % to 55 % |",
         "| CLK_FS rising edge against the CLK_SLOT edge that starts h0 | -35 ns to +35 ns |",
         "| STROBE rising to BIT valid (comparator budget) | at most 30 ns |",
-        f"| charge window of a unit | 4 half-slots, {4 * half:.1f} ns at 50 % duty |",
-        f"| dump window of a unit | 2 half-slots, {2 * half:.1f} ns at 50 % duty |",
+        f"| charge window of unit 0, of units 1 to 3 | 3 half-slots, 4 half-slots ({4 * half:.1f} ns at 50 % duty) |",
+        f"| dump window of unit 0, of units 1 to 3 | 3 half-slots, 2 half-slots ({2 * half:.1f} ns at 50 % duty) |",
         "| gap between charge and dump, both ways | 1 half-slot |",
         "| DAC pulse of the bit decided in h0 | Ts/4 to 9Ts/8 after STROBE rises |", "",
         "The states of the four units over one period follow. Unit 3 dumps in h7 and in h0 of the next "
         "period, across the next strobe, with the bit of its own period. In SINGLE mode every unit follows "
-        "unit 0, so the whole charge is dumped at once in h2 and h3. SINGLE is sampled while RST_N is low and "
+        "unit 0, so the whole charge is dumped at once in h2 to h4. SINGLE is sampled while RST_N is low and "
         "held until the next reset, so the clocks must run during reset.", "",
         "| half-slot | start (ns) | CLK_SLOT | STROBE | unit 0 | unit 1 | unit 2 | unit 3 | every unit, SINGLE |",
         "|---|---|---|---|---|---|---|---|---|",

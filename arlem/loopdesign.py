@@ -1,9 +1,9 @@
 """Loop coefficients from the (1 - 1/z)^2 prototype for the four-packet dac.
 
 The dac pulse of one bit is four exponential packets. The first starts one
-slot after the strobe, half a slot after the sequencer takes the bit, and the
-other three start in the middle of slots 1 to 3, so the pulse spans Ts/4 to
-9Ts/8. With the loop
+slot after the strobe, half a slot after the sequencer takes the bit, and
+lasts a slot and a half; the other three start in the middle of slots 1 to 3
+and last a slot, so the pulse spans Ts/4 to 9Ts/8. With the loop
 filter H(s) = a2/(s Ts)^2 + a1/(s Ts), impulse-invariant mapping of that pulse
 matches the prototype's pulse response l[n] = n + 1 for every n >= 2 when
 a2 = 1 and a1 = 1 + c, c being the pulse's centroid in periods. The sample at
@@ -21,24 +21,24 @@ SLOTS = 4
 
 
 def packet_times(tau):
-    """Start times and weights of the packets, in periods, for a unit pulse area."""
+    """Start times, lengths and kept shares of the packets, in periods."""
     starts = np.array([2 / 8] + [(2 * k + 1) / 8 for k in range(1, SLOTS)])
-    length = 2 / 8
-    kept = 1 - np.exp(-length / tau)
-    return starts, length, kept
+    lengths = np.array([3 / 8] + [2 / 8] * (SLOTS - 1))
+    kept = 1 - np.exp(-lengths / tau)
+    return starts, lengths, kept
 
 
 def pulse_in(lo, hi, tau):
     """Area and first moment about hi of the unit dac pulse that falls in [lo, hi]."""
-    starts, length, kept = packet_times(tau)
+    starts, lengths, kept = packet_times(tau)
     area = 0.0
     moment = 0.0
-    for start in starts:
+    for start, length, share in zip(starts, lengths, kept):
         a, b = max(lo, start), min(hi, start + length)
         if b <= a:
             continue
         grid = np.linspace(a, b, 2001)
-        current = np.exp(-(grid - start) / tau) / (tau * kept * SLOTS)
+        current = np.exp(-(grid - start) / tau) / (tau * share * SLOTS)
         area += np.trapezoid(current, grid)
         moment += np.trapezoid(current * (hi - grid), grid)
     return area, moment

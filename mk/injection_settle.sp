@@ -11,6 +11,7 @@ charge that reaches the first integrator after the injection bench's window
 .param vin=0 bit=0 single=0
 .param lset=118
 .param td1={tstart + (1-single)*th} td2={tstart + (1-single)*3*th} td3={tstart + (1-single)*5*th}
+.param tl0={3*th} tl={(2+single)*th}
 .param vhi={vdd*bit} vlo={vdd*(1-bit)}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
@@ -31,7 +32,8 @@ XFE ip in vgp vgn x1p x1n x1p x1n refp refn cm ibo c0 c1 c2 c3 p0 p1 p2 p3 n0 n1
 XGMC x1p x1n x2p x2n cm ibg vdd 0 arlem_gmc
 XCMP x2p x2n 0 q qb vdd 0 arlem_comparator
 
-* controls: each unit charges until one half-slot before its dump, then dumps for two half-slots
+* controls: each unit charges until one half-slot before its dump, then dumps for two half-slots,
+* unit 0 (and in SINGLE mode every unit) for three
 RC0 c0s c0 100
 RC1 c1s c1 100
 RC2 c2s c2 100
@@ -44,18 +46,18 @@ RP0 p0s p0 100
 RP1 p1s p1 100
 RP2 p2s p2 100
 RP3 p3s p3 100
-VP0 p0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vhi} {tstart+2*th} {vhi} {tstart+2*th+2n} 0)
-VP1 p1s 0 PWL(0 0 {td1} 0 {td1+2n} {vhi} {td1+2*th} {vhi} {td1+2*th+2n} 0)
-VP2 p2s 0 PWL(0 0 {td2} 0 {td2+2n} {vhi} {td2+2*th} {vhi} {td2+2*th+2n} 0)
-VP3 p3s 0 PWL(0 0 {td3} 0 {td3+2n} {vhi} {td3+2*th} {vhi} {td3+2*th+2n} 0)
+VP0 p0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vhi} {tstart+tl0} {vhi} {tstart+tl0+2n} 0)
+VP1 p1s 0 PWL(0 0 {td1} 0 {td1+2n} {vhi} {td1+tl} {vhi} {td1+tl+2n} 0)
+VP2 p2s 0 PWL(0 0 {td2} 0 {td2+2n} {vhi} {td2+tl} {vhi} {td2+tl+2n} 0)
+VP3 p3s 0 PWL(0 0 {td3} 0 {td3+2n} {vhi} {td3+tl} {vhi} {td3+tl+2n} 0)
 RN0 n0s n0 100
 RN1 n1s n1 100
 RN2 n2s n2 100
 RN3 n3s n3 100
-VN0 n0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vlo} {tstart+2*th} {vlo} {tstart+2*th+2n} 0)
-VN1 n1s 0 PWL(0 0 {td1} 0 {td1+2n} {vlo} {td1+2*th} {vlo} {td1+2*th+2n} 0)
-VN2 n2s 0 PWL(0 0 {td2} 0 {td2+2n} {vlo} {td2+2*th} {vlo} {td2+2*th+2n} 0)
-VN3 n3s 0 PWL(0 0 {td3} 0 {td3+2n} {vlo} {td3+2*th} {vlo} {td3+2*th+2n} 0)
+VN0 n0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vlo} {tstart+tl0} {vlo} {tstart+tl0+2n} 0)
+VN1 n1s 0 PWL(0 0 {td1} 0 {td1+2n} {vlo} {td1+tl} {vlo} {td1+tl+2n} 0)
+VN2 n2s 0 PWL(0 0 {td2} 0 {td2+2n} {vlo} {td2+tl} {vlo} {td2+tl+2n} 0)
+VN3 n3s 0 PWL(0 0 {td3} 0 {td3+2n} {vlo} {td3+tl} {vlo} {td3+tl+2n} 0)
 
 .ic v(x1p)=0.7 v(x1n)=0.7
 .control

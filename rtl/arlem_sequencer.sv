@@ -90,15 +90,17 @@ module arlem_sequencer (
 
     // cap windows
     // A cap of slot 0 (every cap in SINGLE mode) cannot dump on the edge that
-    // takes the bit, so it dumps from the rising edge of slot 1 to that of
-    // slot 2 and charges from the falling edge in slot 2 to that in slot 0.
-    // The other caps dump from the falling edge in their slot and charge for
-    // the two slots from the rising edge two slots after it.
+    // takes the bit. It dumps from the rising edge of slot 1 to the falling
+    // edge in slot 2, so its window ends as the packet of slot 2 starts and
+    // never while the packet of slot 1 is settling, and it charges from the
+    // rising edge of slot 3 to the falling edge in slot 0. The other caps dump
+    // from the falling edge in their slot and charge for the two slots from
+    // the rising edge two slots after it.
     logic [3:0] first;
     logic [3:0] charge_next;
     logic [3:0] dump_next;
-    logic [3:0] first_charge_next;
-    logic [3:0] first_dump_next;
+    logic       first_charge_next;
+    logic       first_dump_next;
 
     for (genvar k = 0; k < 4; k++) begin : g_cap
         localparam logic [1:0] DUMP_SLOT = k;
@@ -112,47 +114,55 @@ module arlem_sequencer (
     end
 
     assign first             = single_mode ? 4'b1111 : 4'b0001;
-    assign first_charge_next = {4{aligned && slot[1]}} & first;
-    assign first_dump_next   = {4{armed && next_slot == 2'd1}} & first;
+    assign first_charge_next = aligned && (next_slot == 2'd3 || next_slot == 2'd0);
+    assign first_dump_next   = armed && (next_slot == 2'd1 || next_slot == 2'd2);
 
-    // rising-edge windows: strobe, other charges, first dumps
+    // rising-edge flops: strobe, other charges, first caps' windows
     logic [3:0] other_charge;
-    logic [3:0] first_dump_p;
-    logic [3:0] first_dump_n;
+    logic       first_charge;
+    logic       first_dump_p;
+    logic       first_dump_n;
 
     always_ff @(posedge clk_slot or negedge run_n)
         if (!run_n) begin
             strobe       <= 1'b0;
             other_charge <= 4'b0000;
-            first_dump_p <= 4'b0000;
-            first_dump_n <= 4'b0000;
+            first_charge <= 1'b0;
+            first_dump_p <= 1'b0;
+            first_dump_n <= 1'b0;
         end else begin
             strobe       <= aligned && !next_slot[1];
             other_charge <= charge_next & ~first;
-            first_dump_p <= dout ? first_dump_next : 4'b0000;
-            first_dump_n <= dout ? 4'b0000 : first_dump_next;
+            first_charge <= first_charge_next;
+            first_dump_p <= dout && first_dump_next;
+            first_dump_n <= !dout && first_dump_next;
         end
 
-    // falling-edge windows: first charges, other dumps
-    logic [3:0] first_charge;
+    // falling-edge flops: other dumps, ends of the first caps' windows
     logic [3:0] other_dump_p;
     logic [3:0] other_dump_n;
+    logic       first_charge_end;
+    logic       first_dump_end;
 
     always_ff @(negedge clk_slot or negedge run_n)
         if (!run_n) begin
-            first_charge <= 4'b0000;
-            other_dump_p <= 4'b0000;
-            other_dump_n <= 4'b0000;
+            other_dump_p     <= 4'b0000;
+            other_dump_n     <= 4'b0000;
+            first_charge_end <= 1'b0;
+            first_dump_end   <= 1'b0;
         end else begin
-            first_charge <= first_charge_next;
-            other_dump_p <= dout ? dump_next & ~first : 4'b0000;
-            other_dump_n <= dout ? 4'b0000 : dump_next & ~first;
+            other_dump_p     <= dout ? dump_next & ~first : 4'b0000;
+            other_dump_n     <= dout ? 4'b0000 : dump_next & ~first;
+            first_charge_end <= slot == 2'd0;
+            first_dump_end   <= slot == 2'd2;
         end
 
-    // The two flops of a window never change on the same edge, and first
-    // is a strap, so the outputs do not glitch.
-    assign charge = other_charge | first_charge;
-    assign dump_p = other_dump_p | first_dump_p;
-    assign dump_n = other_dump_n | first_dump_n;
+    // Each window of a first cap rises with a rising-edge flop and ends when
+    // a falling-edge flop rises, half a slot before the first one falls. The
+    // flops of a window never change on the same edge, and first is a strap,
+    // so the outputs do not glitch.
+    assign charge = other_charge | {4{first_charge && !first_charge_end}} & first;
+    assign dump_p = other_dump_p | {4{first_dump_p && !first_dump_end}} & first;
+    assign dump_n = other_dump_n | {4{first_dump_n && !first_dump_end}} & first;
 
 endmodule

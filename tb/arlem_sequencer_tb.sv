@@ -148,7 +148,7 @@ module arlem_sequencer_tb;
         if (!started && half == 0 && period - release_period > START_PERIODS)
             fail("no strobe within three periods of reset release");
 
-        // A cap of slot 0 dumps in h2 and h3 and charges in h5 to h0, the
+        // A cap of slot 0 dumps in h2 to h4 and charges in h6 to h0, the
         // others dump from h(2k+1) for two half-slots and charge from
         // h(2k+4) for four. DOUT holds the bit taken in h1 until the next h1.
         strobe_expected = started && half < 4;
@@ -162,9 +162,9 @@ module arlem_sequencer_tb;
             int dump_period;
             own = mode ? 0 : k;
             first_half = own == 0 ? 2 : 2 * own + 1;
-            charge_window[k] = in_window(own == 0 ? 5 : 2 * own + 4, 4, half);
+            charge_window[k] = own == 0 ? in_window(6, 3, half) : in_window(2 * own + 4, 4, half);
             dump_period = (half < first_half) ? period - 1 : period;
-            if (started && dump_period >= start_period && in_window(first_half, 2, half)) begin
+            if (started && dump_period >= start_period && in_window(first_half, own == 0 ? 3 : 2, half)) begin
                 dump_p_expected[k] = period_bit[dump_period % 8];
                 dump_n_expected[k] = !period_bit[dump_period % 8];
                 dumps_seen[mode]++;

@@ -92,7 +92,7 @@ def test_bias_crossing_interpolates_in_either_order():
 
 
 def test_sequencer_states():
-    assert [unit_state(0, h) for h in range(8)] == ["charge", "idle", "dump", "dump", "idle", "charge", "charge",
+    assert [unit_state(0, h) for h in range(8)] == ["charge", "idle", "dump", "dump", "dump", "idle", "charge",
                                                      "charge"]
     assert [unit_state(1, h) for h in range(8)] == ["charge", "charge", "idle", "dump", "dump", "idle", "charge",
                                                      "charge"]

@@ -140,10 +140,6 @@ def test_harmonic_on_the_tones_lobe_fails():
         sine.harmonics(distorted(2, 4096, -70.0, -80.0), 2)
 
 
-# A listed miss: since the first packet starts one slot after the strobe, the phase-0 record of
-# 8192 periods reads 87.7 dB against 84.1 dB for one 16 times longer. Its 16 phases spread from
-# 82.0 to 87.7 dB, and their power mean is checked in the test below.
-@pytest.mark.xfail(reason="one phase of a short record reads 3.6 dB above a long one", strict=False)
 def test_short_window_of_the_ideal_loop_agrees_with_a_long_one(model):
     long_bits, _ = sine.model_bits(0.5, 256, 16 * PERIODS, 16 * CYCLES)
     short = sine.band_sndr(model, CYCLES)["sndr_db"]
