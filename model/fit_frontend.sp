@@ -9,6 +9,7 @@ fit of the first integrator, its dac and its ota for the real-number model
 .param th=48.828125n tstart=200n
 .param vin=0 bit=0 nodac=0 xstart=0 istep=0 tstep0=500n
 .param td1={tstart + th} td2={tstart + 3*th} td3={tstart + 5*th}
+.param tl0={3*th} tl={2*th}
 .param vhi={vdd*bit*(1-nodac)} vlo={vdd*(1-bit)*(1-nodac)}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
@@ -44,18 +45,18 @@ RP0 p0s p0 100
 RP1 p1s p1 100
 RP2 p2s p2 100
 RP3 p3s p3 100
-VP0 p0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vhi} {tstart+2*th} {vhi} {tstart+2*th+2n} 0)
-VP1 p1s 0 PWL(0 0 {td1} 0 {td1+2n} {vhi} {td1+2*th} {vhi} {td1+2*th+2n} 0)
-VP2 p2s 0 PWL(0 0 {td2} 0 {td2+2n} {vhi} {td2+2*th} {vhi} {td2+2*th+2n} 0)
-VP3 p3s 0 PWL(0 0 {td3} 0 {td3+2n} {vhi} {td3+2*th} {vhi} {td3+2*th+2n} 0)
+VP0 p0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vhi} {tstart+tl0} {vhi} {tstart+tl0+2n} 0)
+VP1 p1s 0 PWL(0 0 {td1} 0 {td1+2n} {vhi} {td1+tl} {vhi} {td1+tl+2n} 0)
+VP2 p2s 0 PWL(0 0 {td2} 0 {td2+2n} {vhi} {td2+tl} {vhi} {td2+tl+2n} 0)
+VP3 p3s 0 PWL(0 0 {td3} 0 {td3+2n} {vhi} {td3+tl} {vhi} {td3+tl+2n} 0)
 RN0 n0s n0 100
 RN1 n1s n1 100
 RN2 n2s n2 100
 RN3 n3s n3 100
-VN0 n0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vlo} {tstart+2*th} {vlo} {tstart+2*th+2n} 0)
-VN1 n1s 0 PWL(0 0 {td1} 0 {td1+2n} {vlo} {td1+2*th} {vlo} {td1+2*th+2n} 0)
-VN2 n2s 0 PWL(0 0 {td2} 0 {td2+2n} {vlo} {td2+2*th} {vlo} {td2+2*th+2n} 0)
-VN3 n3s 0 PWL(0 0 {td3} 0 {td3+2n} {vlo} {td3+2*th} {vlo} {td3+2*th+2n} 0)
+VN0 n0s 0 PWL(0 0 {tstart} 0 {tstart+2n} {vlo} {tstart+tl0} {vlo} {tstart+tl0+2n} 0)
+VN1 n1s 0 PWL(0 0 {td1} 0 {td1+2n} {vlo} {td1+tl} {vlo} {td1+tl+2n} 0)
+VN2 n2s 0 PWL(0 0 {td2} 0 {td2+2n} {vlo} {td2+tl} {vlo} {td2+tl+2n} 0)
+VN3 n3s 0 PWL(0 0 {td3} 0 {td3+2n} {vlo} {td3+tl} {vlo} {td3+tl+2n} 0)
 
 .ic v(x1p)={0.7 + xstart/2} v(x1n)={0.7 - xstart/2}
 .control
@@ -65,10 +66,13 @@ save x1p x1n vgp vgn
 * dac dumps over one period: the state sweep at zero input, the input sweep at zero state, inputs of
 * +-0.35 and +-0.7 V from x1 held at +-0.3 V, and no dump at all. The held-x1 runs alternate the bit
 * along the input, so that eight runs give each x1, each input sign and each input size both bits.
-compose cvin   values 0 0 0 0 0 0 0 0 0 0 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 (-0.7) (-0.35) 0.35 0.7 (-0.7) (-0.35) 0.35 0.7 0 0 0 0 0
-compose cbit   values 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 1 0 1 0 1 0 1 0 0 0 0 0
-compose cnodac values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
-compose cx     values (-0.6) (-0.3) 0 0.3 0.6 (-0.6) (-0.3) 0 0.3 0.6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 (-0.3) (-0.3) (-0.3) (-0.3) 0.3 0.3 0.3 0.3 (-0.6) (-0.3) 0 0.3 0.6
+* The state sweep drives x1 outward from +-0.35 V at most, so that no window leaves the +-0.6 V that
+* the loop reaches. At ff_hot a packet that drives x1 further costs steeply more charge, and those
+* windows would set the fit's powers of x1 for the whole range.
+compose cvin   values 0 0 0 0 0 0 0 0 0 0 0 0 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 (-0.7) (-0.525) (-0.35) (-0.175) 0.175 0.35 0.525 0.7 (-0.7) (-0.35) 0.35 0.7 (-0.7) (-0.35) 0.35 0.7 0 0 0 0 0
+compose cbit   values 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 1 0 1 0 1 0 1 0 0 0 0 0
+compose cnodac values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1
+compose cx     values (-0.6) (-0.4) (-0.2) 0 0.2 0.35 0.6 0.4 0.2 0 (-0.2) (-0.35) 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 (-0.3) (-0.3) (-0.3) (-0.3) 0.3 0.3 0.3 0.3 (-0.6) (-0.3) 0 0.3 0.6
 let k = 0
 while k < length(cvin)
   let v = cvin[k]
