@@ -4,14 +4,16 @@ The dump runs of model/fit_frontend.sp hold one period of dac packets with a fix
 x1 and input. Each window of WINDOW seconds is read as
 
     dx1 = (kin vin + kin2 vin^2 + kin3 vin^3 + xm (kin_x1x1 xm vin + kin2_x1 vin^2)) WINDOW + err(xm) WINDOW
-          + s (charge + charge_square vin^2 + charge_x1 xm vin + sym(xm)) + asym(xm)
+          + s (charge + charge_square vin^2 + charge_x1 xm vin + sym(xm) + push4 xm^4) + asym(xm) + push5 xm^5
 
-with s = +1 for a low bit and -1 for a high one, and xm the middle of x1 over the window. err comes
-from the runs with no dump, the rest from a least-squares solve over all dump runs, so an error that
-follows x1 is fitted against x1 and one that follows the input against the input. The runs from x1
-held away from zero with an input keep the bit times the input's square apart from x1 times it, and
-give the input's gain against x1 and the bit. The same solve with each input term left out gives the
-residual that the term takes out.
+with s = +1 for a low bit and -1 for a high one, and xm the middle of x1 over the window. The push
+terms are s (push4 (s xm)^4 + push5 (s xm)^5): each packet drives one OTA output toward its low side
+by s xm, and loses more charge the further it is pushed. err comes from the runs with no dump, the
+rest from a least-squares solve over all dump runs, so an error that follows x1 is fitted against x1
+and one that follows the input against the input. The runs from x1 held away from zero with an input
+keep the bit times the input's square apart from x1 times it, and give the input's gain against x1
+and the bit. The same solve with each input term, or the push terms, left out gives the residual that
+they take out.
 """
 import math
 
@@ -108,22 +110,25 @@ def frontend(dumps, steps):
     vin = np.array([row["vin"] for row in active])
     change = change - polynomial(middle, DEGREE) @ err * WINDOW
     state = [sign, sign[:, None] * polynomial(middle, DEGREE, 1), polynomial(middle, DEGREE)]
+    # the packets' loss as they push x1 toward the rail, s times a quartic and quintic of s xm
+    push = [sign * middle ** 4, middle ** 5]
     # the odd third-order terms that cross the input with x1 or the bit
     cross = {"charge_square": sign * vin ** 2, "charge_x1": sign * middle * vin, "kin_x1x1": middle ** 2 * vin,
              "kin2_x1": middle * vin ** 2}
     what = "input, state and bit"
-    solution, residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state, *cross.values()], change, what)
+    solution, residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state, *cross.values(), *push], change, what)
     without = {}
     for name in CROSS_TERMS:
         kept = [column for other, column in cross.items() if other != name]
-        without[name] = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state, *kept], change, what)[1]
-    _, uncrossed_residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state], change, what)
-    _, linear_residual = dump_solve([vin, *state], change, f"{what} with a linear input")
+        without[name] = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state, *kept, *push], change, what)[1]
+    _, unpushed_residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state, *cross.values()], change, what)
+    _, uncrossed_residual = dump_solve([polynomial(vin, INPUT_DEGREE, 1), *state, *push], change, what)
+    _, linear_residual = dump_solve([vin, *state, *push], change, f"{what} with a linear input")
     kin, kin2, kin3 = solution[:INPUT_DEGREE] / WINDOW
     charge = solution[INPUT_DEGREE]
     sym = solution[INPUT_DEGREE + 1:INPUT_DEGREE + 1 + DEGREE]
     asym = solution[INPUT_DEGREE + 1 + DEGREE:INPUT_DEGREE + 2 + 2 * DEGREE]
-    charge_square, charge_x1, kin_x1x1, kin2_x1 = solution[INPUT_DEGREE + 2 + 2 * DEGREE:]
+    charge_square, charge_x1, kin_x1x1, kin2_x1, push4, push5 = solution[INPUT_DEGREE + 2 + 2 * DEGREE:]
     span = float(np.max(np.abs(middle)))
     if kin <= 0 or charge <= 0:
         raise FitError(f"kin {kin:.4g} and charge {charge:.4g} must both be positive")
@@ -134,6 +139,7 @@ def frontend(dumps, steps):
         "kin": float(kin), "kin2": float(kin2), "kin3": float(kin3), "input_span": float(np.max(np.abs(vin))),
         "charge": float(charge), "charge_square": float(charge_square), "charge_x1": float(charge_x1),
         "kin_x1x1": float(kin_x1x1 / WINDOW), "kin2_x1": float(kin2_x1 / WINDOW),
+        "push4": float(push4), "push5": float(push5),
         **{f"err{k}": float(err[k]) for k in range(DEGREE + 1)},
         **{f"sym{k}": float(sym[k - 1]) for k in range(1, DEGREE + 1)},
         **{f"asym{k}": float(asym[k]) for k in range(DEGREE + 1)},
@@ -141,6 +147,7 @@ def frontend(dumps, steps):
         "fit_residual_uv": rms_uv(residual),
         "fit_residual_uncrossed_uv": rms_uv(uncrossed_residual),
         "fit_residual_linear_uv": rms_uv(linear_residual),
+        "fit_residual_unpushed_uv": rms_uv(unpushed_residual),
         **{f"fit_residual_without_{name}_uv": rms_uv(without[name]) for name in CROSS_TERMS},
         "c1_pf": 1e12 * c1, "slew_share": slew_share,
     }

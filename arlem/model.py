@@ -82,11 +82,14 @@ def compose(template, header, netlist, out, last=None):
     return Path(out)
 
 
-def ngspice(deck, log):
+def ngspice(deck, log, may_fail=()):
+    """Run a deck; a failed measure named in may_fail is no error, any other error line is."""
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=deck.parent)
     lines = Path(log).read_text(errors="replace").splitlines()
-    errors = [line for line in lines if line.lstrip().lower().startswith("error")]
+    allowed = tuple(f"error: measure  {name}  " for name in may_fail)
+    errors = [line for line in lines if line.lstrip().lower().startswith("error")
+              and not line.lstrip().lower().startswith(allowed)]
     if result.returncode != 0 or errors:
         raise RunError(f"{deck.name}: ngspice exit {result.returncode}, " + (errors[0] if errors else "no error line"))
     return lines
@@ -134,8 +137,8 @@ def steps(params):
 
 
 MODEL_KEYS = ("kin", "kin2", "kin3", "input_span", "kin_x1x1", "kin2_x1", "err0", "err1", "err2", "err3", "charge",
-              "charge_square", "charge_x1", "sym1", "sym2", "sym3", "asym0", "asym1", "asym2", "asym3", "tau", "span", "gbw", "slew",
-              "beta", "w2", "knee", "rz", "tzero", "leak", "ylimit", "threshold")
+              "charge_square", "charge_x1", "sym1", "sym2", "sym3", "asym0", "asym1", "asym2", "asym3", "push4", "push5",
+              "tau", "span", "gbw", "slew", "beta", "w2", "knee", "rz", "tzero", "leak", "ylimit", "threshold")
 CROSS_OFF = {name: 0.0 for name in fit.CROSS_TERMS}
 
 
@@ -214,6 +217,9 @@ def fit_figures(params):
           for name in fit.CROSS_TERMS),
         figure("fit_dump_residual_uncrossed_uv", params["fit_residual_uncrossed_uv"]),
         figure("fit_dump_residual_linear_uv", params["fit_residual_linear_uv"]),
+        figure("fit_dump_residual_without_push_uv", params["fit_residual_unpushed_uv"]),
+        figure("fit_push4_v", params["push4"]),
+        figure("fit_push5_v", params["push5"]),
         figure("fit_gmc_zero_ns", 1e9 * params["rz"] / params["w2"]),
         figure("fit_gmc_swing_v", params["ylimit"]),
         figure("fit_comparator_threshold_mv", 1e3 * params["threshold"]),
@@ -356,7 +362,7 @@ def run_agreement():
     params = fitted(folder, header, netlist)
     image = build(folder)
     deck = compose(MODULATOR, header, netlist, folder / "modulator.sp")
-    lines = ngspice(deck, folder / "modulator.log")
+    lines = ngspice(deck, folder / "modulator.log", may_fail=("e",))
     voltages, window = modulator.read(lines)
     if window["unknown"] != 0:
         raise RunError("a d_cosim port carried an unknown value")
@@ -373,7 +379,7 @@ def run_agreement():
         figure("transistor_mean", transistor_mean),
         figure("ideal_mean", window["vin"] / params["full_scale"]),
         figure("mean_difference_pct", 100 * abs(model_mean - transistor_mean)),
-    ]
+    ] + modulator.decision_figures(lines, window)
 
 
 def record(run, corner, out_dir, today):

@@ -20,9 +20,11 @@ module arlem_model;
   real kin, kin2, kin3, input_span, kin_x1x1, kin2_x1, err0, err1, err2, err3;
 
   // dac: one period moves x1 by +-(charge + charge_square u^2 + charge_x1 x1 u + sym(x1)) + asym(x1)
-  // in four packets of time constant tau, each lasting ts/4. The packet of slot 0 starts ts/4 after
-  // the strobe, those of slots 1 to 3 start (2k+1) ts/8 after it. err, sym and asym hold their value at the edge of the fit's span of x1 beyond it.
-  real charge, charge_square, charge_x1, sym1, sym2, sym3, asym0, asym1, asym2, asym3, tau, span;
+  // in four packets of time constant tau. The packet of slot 0 starts ts/4 after the strobe and lasts
+  // 3 ts/8, those of slots 1 to 3 start (2k+1) ts/8 after it and last ts/4. err, sym and asym hold their value at the edge of the fit's span of x1 beyond it.
+  // A packet of sign s with s x1 > 0 drives the lower ota output further down. push adds
+  // s (push4 (s x1)^4 + push5 (s x1)^5) to its charge, held at the same edge.
+  real charge, charge_square, charge_x1, sym1, sym2, sym3, asym0, asym1, asym2, asym3, push4, push5, tau, span;
 
   // ota: x1 rate gbw vg, limited to slew; beta = C1 / (C1 + summing node's own C)
   real gbw, slew, beta;
@@ -52,9 +54,8 @@ module arlem_model;
   endfunction
 
   // share of a packet's charge that falls in [lo, hi], the packet starting at start
-  function automatic real packet(real lo, real hi, real start);
-    real a, b, length;
-    length = ts / 4.0;
+  function automatic real packet(real lo, real hi, real start, real length);
+    real a, b;
     a = (lo > start) ? lo : start;
     b = (hi < start + length) ? hi : start + length;
     if (b <= a) return 0.0;
@@ -62,17 +63,21 @@ module arlem_model;
   endfunction
 
   function automatic real dac_step(real lo, real hi, integer bit_value, integer previous, real level, real held);
-    real share, previous_share, sign, previous_sign, per_packet;
-    share = packet(lo, hi, ts / 4.0);
-    for (int k = 1; k < 4; k++) share += packet(lo, hi, (2 * k + 1) * ts / 8.0);
+    real share, previous_share, sign, previous_sign, per_packet, pushed;
+    share = packet(lo, hi, ts / 4.0, 3.0 * ts / 8.0);
+    for (int k = 1; k < 4; k++) share += packet(lo, hi, (2 * k + 1) * ts / 8.0, ts / 4.0);
     // the last packet of the period before runs on past this strobe
-    previous_share = packet(lo + ts, hi + ts, 7.0 * ts / 8.0);
+    previous_share = packet(lo + ts, hi + ts, 7.0 * ts / 8.0, ts / 4.0);
     sign = (bit_value != 0) ? -1.0 : 1.0;
     previous_sign = (previous != 0) ? -1.0 : 1.0;
     per_packet = 0.25 * (charge + held * (charge_square * held + charge_x1 * level)
                          + level * (sym1 + level * (sym2 + level * sym3)));
+    // s (push4 (s x1)^4 + push5 (s x1)^5), each packet with its own bit
+    pushed = 0.25 * level * level * level * level
+           * ((share * sign + previous_share * previous_sign) * push4 + (share + previous_share) * level * push5);
     return (share * sign + previous_share * previous_sign) * per_packet
-         + 0.25 * (share + previous_share) * (asym0 + level * (asym1 + level * (asym2 + level * asym3)));
+         + 0.25 * (share + previous_share) * (asym0 + level * (asym1 + level * (asym2 + level * asym3)))
+         + pushed;
   endfunction
 
   function automatic real arg(string name, real fallback);
@@ -111,6 +116,7 @@ module arlem_model;
     charge = need("charge"); charge_square = need("charge_square"); charge_x1 = need("charge_x1");
     sym1 = need("sym1"); sym2 = need("sym2"); sym3 = need("sym3");
     asym0 = need("asym0"); asym1 = need("asym1"); asym2 = need("asym2"); asym3 = need("asym3");
+    push4 = need("push4"); push5 = need("push5");
     tau = need("tau");
     span = need("span");
     gbw = need("gbw"); slew = need("slew"); beta = need("beta");

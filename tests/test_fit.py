@@ -8,7 +8,7 @@ from arlem.report import MeasurementError
 TRUE = {
     "kin": 6.6e5, "kin2": 1.3e3, "kin3": -1.1e3, "charge": 0.26, "err": (-400.0, 30.0, 0.0, -50.0),
     "charge_square": 1.5e-4, "charge_x1": -8e-4, "kin_x1x1": 3000.0, "kin2_x1": -300.0,
-    "sym": (2e-4, 1e-4, -3e-4), "asym": (1e-4, -2e-4, 5e-5, 1e-4), "c1": 6e-12, "gbw": 8e7, "beta": 0.85, "slew": 3.5e6,
+    "sym": (2e-4, 1e-4, -3e-4), "asym": (1e-4, -2e-4, 5e-5, 1e-4), "push4": 0.0, "push5": 0.0, "c1": 6e-12, "gbw": 8e7, "beta": 0.85, "slew": 3.5e6,
     "w2": 1.5e6, "cubic": -0.1, "rz": 0.95, "tzero": 8e-9, "gain_db": 40.0, "threshold": -1.25e-4,
     "noise_uv": 28.9,
 }
@@ -30,6 +30,7 @@ def dump_line(vin, bit, nodac, x1start, p, scale=1.0):
             sign = 1.0 if bit == 0 else -1.0
             charge = p["charge"] + p["charge_square"] * vin ** 2 + p["charge_x1"] * middle * vin
             change += sign * (charge + poly(p["sym"], middle, 1)) + poly(p["asym"], middle)
+            change += sign * p["push4"] * (sign * middle) ** 4 + sign * p["push5"] * (sign * middle) ** 5
         x1end = x1start + scale * change
     return f"fit_dump vin={vin} bit={bit} nodac={nodac} x1start={x1start!r} x1end={x1end!r}"
 
@@ -57,9 +58,10 @@ HELD = ((-0.7, 0, -0.3), (-0.35, 1, -0.3), (0.35, 0, -0.3), (0.7, 1, -0.3),
 
 def frontend_lines(p, scale=1.0, inputs=(-0.7, -0.525, -0.35, -0.175, 0.175, 0.35, 0.525, 0.7), held=HELD):
     lines = []
-    for bit in (0, 1):
-        for x in (-0.6, -0.3, 0.0, 0.3, 0.6):
-            lines.append(dump_line(0.0, bit, 0, x, p, scale))
+    # the state sweep drives x1 outward from 0.35 V at most, as the deck does
+    for bit, sense in ((0, 1), (1, -1)):
+        for x in (-0.6, -0.4, -0.2, 0.0, 0.2, 0.35):
+            lines.append(dump_line(0.0, bit, 0, sense * x, p, scale))
         for vin in inputs:
             lines.append(dump_line(vin, bit, 0, 0.0, p, scale))
     for vin, bit, x in held:
@@ -140,7 +142,7 @@ def test_known_answer():
     assert p["leak"] == pytest.approx(TRUE["w2"] / 100, rel=2e-3)
     assert p["knee"] == pytest.approx(math.sqrt(1 / (3 * 0.1)), rel=2e-2)
     assert p["ylimit"] == 1.29
-    assert p["span"] == pytest.approx(0.6 + 0.13, abs=0.02)
+    assert p["span"] == pytest.approx(0.35 + 0.13, abs=0.02)
     assert p["threshold"] == pytest.approx(TRUE["threshold"], abs=1e-12)
     assert p["full_scale"] == pytest.approx(0.26 / (6.6e5 * fit.PERIOD), rel=1e-6)
     # 28.9 uV in 10 kHz of a 2.56 MHz rate is 28.9 uV times sqrt(128)
@@ -169,8 +171,30 @@ def test_the_bit_times_the_input_square_is_recovered():
     assert abs(p["charge_x1"]) < 1e-12 and abs(p["kin_x1x1"]) < 1e-3 and abs(p["kin2_x1"]) < 1e-3
     assert p["kin3"] == pytest.approx(TRUE["kin3"], rel=1e-4)
     assert p["fit_residual_uv"] < 1e-3
-    assert p["fit_residual_without_charge_square_uv"] > 10
+    # the push terms take up a little of it, because the input sweep's x1 follows the input
+    assert p["fit_residual_without_charge_square_uv"] > 1
     assert p["fit_residual_uncrossed_uv"] > 10
+
+
+PUSHED = dict(TRUE, push4=-0.02, push5=-0.03)
+
+
+def test_the_push_toward_the_rail_is_recovered():
+    p = fitted(PUSHED)
+    assert p["push4"] == pytest.approx(-0.02, rel=1e-4)
+    assert p["push5"] == pytest.approx(-0.03, rel=1e-4)
+    for name in ("kin", "kin2", "kin3", "charge", "charge_square", "charge_x1"):
+        assert p[name] == pytest.approx(TRUE[name], rel=1e-3)
+    for k in range(1, 4):
+        assert p[f"sym{k}"] == pytest.approx(TRUE["sym"][k - 1], abs=1e-7)
+    assert p["fit_residual_uv"] < 1e-3
+    assert p["fit_residual_unpushed_uv"] > 10
+
+
+def test_no_push_gets_none():
+    p = fitted(TRUE)
+    assert abs(p["push4"]) < 1e-9 and abs(p["push5"]) < 1e-9
+    assert p["fit_residual_unpushed_uv"] == pytest.approx(p["fit_residual_uv"], abs=1e-3)
 
 
 def test_no_cross_term_gets_none():

@@ -1,6 +1,9 @@
+import re
+from pathlib import Path
+
 import pytest
 
-from arlem.model import RunError, compose
+from arlem.model import MODEL_KEYS, RunError, compose
 
 
 def write_deck(tmp_path):
@@ -26,3 +29,9 @@ def test_missing_last_line_fails(tmp_path):
     template, netlist = write_deck(tmp_path)
     with pytest.raises(RunError, match="has no line"):
         compose(template, "header.spice", netlist, tmp_path / "out.sp", 'echo "other = 1"')
+
+
+def test_every_parameter_that_the_model_needs_is_passed():
+    source = (Path(__file__).resolve().parents[1] / "model" / "arlem_model.sv").read_text()
+    needed = set(re.findall(r'need\("(\w+)"\)', source))
+    assert needed - {"ts", "steps", "periods"} == set(MODEL_KEYS)
