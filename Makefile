@@ -16,6 +16,8 @@ include mk/sine.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/datasheet.mk
+include mk/replay.mk
+include mk/input_hd3.mk
 
 .PHONY: sim-typ corners injection blocks test check gmid loop crossings block-mismatch
 

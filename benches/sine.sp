@@ -63,6 +63,10 @@ XSEQ clk_slot_r clk_fs_r bit rst_n single strobe c0 c1 c2 c3 p0 p1 p2 p3 n0 n1 n
 
 .ic v(xa.x1p)=0.7 v(xa.x1n)=0.7
 .option klu
+* At the default tolerance the step control decides the comparator within some mV of zero and can
+* flip Q long after the strobe (design failure note on the comparator's output flipping after the
+* sequencer's sample), so the record runs at 3e-5, about 2.4 times the default's cost.
+.option reltol=3e-5
 .control
 set num_threads=1
 * With any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, and the

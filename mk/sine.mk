@@ -1,6 +1,6 @@
-# -6 dBFS sine on the whole modulator, outside CI. A record of 8192 periods after 256 of settling
-# takes about seven CPU-hours on the extracted frontend at trtol 3, one of 4096 periods (SINE_PERIODS=4096
-# SINE_CYCLES=5) about half as long. The run prints its CPU time after 100 periods, and it is stopped
+# -6 dBFS sine on the whole modulator, outside CI. At reltol 3e-5 a period takes 2.8 to 3 CPU-seconds on
+# the extracted frontend, so a record of 4096 periods after 256 of settling (SINE_PERIODS=4096
+# SINE_CYCLES=5) takes about 3.3 to 3.6 CPU-hours and one of 8192 periods twice as long. The run prints its CPU time after 100 periods, and it is stopped
 # there when the whole record would take more than SINE_LIMIT_MIN CPU-minutes.
 SIGNOFF      ?= signoff
 CONFIG       ?= signoff/arlem.toml
