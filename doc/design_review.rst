@@ -7,8 +7,10 @@ the cases S1 to S3. The first circuit was then read cell by cell with its clean-
 runs outside CI, and the plan for the corners, the drawn core, the model and the flow was reviewed
 again by reading. That added the cases T1 to T10, and the model's fit added M1. A review of the
 landed model, flow and datasheet, with runs outside CI, added U1 to U5, and a reading of the plan
-for the next steps added V1 to V5. The column "covered by" names the bench, row or run that now
-shows each case, and says where the design stands on it.
+for the next steps added V1 to V5. A review of the landed comparator and worst-corner step, with
+transistor sine records at all three corners, added W1 to W7, and a reading of the plan for the step
+after it added Y1 to Y5. The column "covered by" names the bench, row or run that now shows each
+case, and says where the design stands on it.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +273,101 @@ shows each case, and says where the design stands on it.
      - The cell fixes its reference resistor at 118 um. The injection-against-bias record runs on a
        schematic copy with the resistor swept, made by mk/datasheet.mk, and says so.
      - injection at tt, 0.0130 % before and after; the records' source line.
+   * - W1
+     - A transistor sine record of 8192 periods after 256 costs more than a working session holds,
+       and three starts of the 4096-period record beside other runs never ended.
+     - serious
+     - The record is 5 cycles in 4096 periods after 256. The sine deck pauses after 100 periods to
+       print its CPU time, and make sine-corner projects the record from it and stops it past
+       SINE_LIMIT_MIN (design failure note on the sine records that did not finish).
+     - The projection on a record at ff_hot at the default tolerance (3.1 CPU-s a period, stopped
+       for CI) and pytest of the watch. Open: no record of the circuit as it stands
+       (signoff/pending, transistor_sndr rows).
+   * - W2
+     - The clean-clone CI takes 54 to 118 minutes on 8 cores, too long for a machine with 2 cores.
+     - serious
+     - Not taken in this step, which is the worst corner's. A whole modulator run now takes 5
+       CPU-minutes at each corner on a lightly loaded machine.
+     - The clean-clone CI run, timed in the README. Open.
+   * - W3
+     - The input path's note gave its figures from scratch scripts that the project does not contain.
+     - moderate
+     - make input-hd3 CORNER=C runs the dump windows on the extracted frontend and prints m(vin)'s
+       third harmonic and its parts, with a known-answer test. The note is remade on it and says
+       which older figures cannot be repeated.
+     - make input-hd3 at every corner: -139.6 (below its -126 dBc floor), -101.7 and -98.2 dBc;
+       tests/test_inputpath.py.
+   * - W4
+     - The README was 34 kB of history with one table of mixed sources.
+     - moderate
+     - The README holds the IP, its diagram and one results table from one named clean-clone run.
+       The history went to the design failure notes, the DAC gain error and doc/simulation_cost.md.
+     - Reading the README.
+   * - W5
+     - The supply is 158 uW at tt, 112 uW of it the OTA's class-A second stage.
+     - moderate
+     - A later step: a class-AB second stage and a power-down mode.
+     - supply_power. Open.
+   * - W6
+     - At ff_hot two bits of 4096 flipped about 50 ns after the strobe, after the sequencer had
+       sampled BIT, so the bench read bits that the DAC had not used (34.6 dB).
+     - serious
+     - One flop takes BIT and drives DOUT and every dump's polarity (Y1). Every loop deck reads DOUT
+       and counts the periods whose DAC charge or BIT disagrees with it (Y2). The sine deck runs at
+       reltol 3e-5, chosen by a replay of the loop's y into the comparator (Y3, design failure note
+       on the comparator's output flipping after the sample).
+     - Rows dac_disagreements and sequencer_bit_flops; make comparator-replay. Open: the record at
+       ff_hot (signoff/pending, transistor_sndr_ff_hot, loop_tolerance_in_a_record).
+   * - W7
+     - With the two bits set right, ff_hot read 70.7 dB without noise while the model read 79.3 dB.
+     - serious
+     - At ff_hot the OTA's output common mode sits at 0.61 V, and a packet that drives the lower
+       output toward ground loses more charge. The fit's state sweep stays in the loop's range and
+       takes s (push4 (s x1)^4 + push5 (s x1)^5), so its residual falls from 45.9 to 18.9 uV (design
+       failure note on the packet charge against the OTA's low output at ff_hot). The model still
+       reads 80.8 dB, so this is not the cause of the 70.7 dB. A cmfb diode of w 0.8 is proposed and
+       not drawn.
+     - model and model_sine at ff_hot. Open: the ff_hot record of the circuit as it stands.
+   * - Y1
+     - bit_in reached the period's bit and the two dumps of cap 0 (nine flops in SINGLE mode) at
+       one edge, so a BIT moving in their setup window could split them in silicon.
+     - serious
+     - BIT is taken by one flop, DOUT, which sets every dump's polarity. Unit 0 dumps from the next
+       rising edge, one slot after the strobe, to the falling edge where unit 2's packet starts, so
+       the excess delay grows by Ts/32 of centroid and a1 by 2 %, inside the loop's flat range.
+       A first cut that ended unit 0's window half a slot into unit 1's packet raised the gain
+       error at ss_cold to 1.84 % (design failure note on the slot-0 unit's window).
+     - The sequencer's testbench (DOUT, schedule, late flips of BIT), the flow's bit_in_flops
+       (row sequencer_bit_flops, 1 at both corners), DOUT's output delay in the SDC, and the loop
+       rows of the clean-clone CI run.
+   * - Y2
+     - A count of disagreeing periods taken from the sequencer's own record compares a flop with
+       itself.
+     - serious
+     - The count comes from x1 read one slot-clock half-period after each strobe, fitted to a
+       constant, the input and a step per DOUT, and a period that misses by more than the step is
+       counted, beside BIT mid-period against DOUT and BIT's latest edge.
+     - Row dac_disagreements (0) on the modulator bench, the same figures in the sine deck and
+       model_agreement; pytest with one planted flip in a deck log and in a raw record.
+   * - Y3
+     - A short comparator deck without d_cosim, its bridges, xtrtol=3 and the loop's step limit
+       cannot prove a loop tolerance.
+     - serious
+     - benches/comparator_replay.sp replays 210 cases of the ff_hot loop's y with the sequencer in
+       d_cosim and the loop's solver settings. reltol 3e-5 is the loosest at which every strobe
+       outside 0.5 mV decides as at 1e-6 and no Q edge comes later than 30 ns in every case file.
+     - make comparator-replay. Open: the test inside a whole ff_hot record.
+   * - Y4
+     - The records and the closing CI do not fit one session if the tolerance costs much more.
+     - serious
+     - Each record prints its CPU time after 100 periods and is projected against SINE_LIMIT_MIN.
+       reltol 3e-5 costs 2.4 times the default, 3.3 to 3.6 CPU-hours a record.
+     - The replay's cost runs; the sine deck's early CPU line.
+   * - Y5
+     - The tight tolerance in every loop deck would add to a CI already over its budget.
+     - serious
+     - Whole modulator runs at reltol 3e-5 move the corrected mean by at most 0.017 % FS at every
+       corner. The plain mean moved by two bits at ff_hot, which two diverging runs always may, and
+       it judges no tolerance (V3), so the modulator deck keeps the default and CI gains no
+       CPU-minutes from it.
+     - The replay note's whole runs at the three corners.
