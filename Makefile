@@ -21,9 +21,9 @@ include mk/input_hd3.mk
 
 .PHONY: sim-typ corners injection blocks test check gmid loop crossings block-mismatch
 
-# about 10 CPU-minutes, most of it the 272 periods of the transistor run
+# about 5 CPU-minutes, most of it the 272 periods of the transistor run
 sim-typ: rtl layout
-	@echo "sim-typ: whole modulator at tt, +0.4 V dc, 272 periods; this takes about 10 minutes"
+	@echo "sim-typ: whole modulator at tt, +0.4 V dc, 272 periods; this takes about 5 CPU-minutes"
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --samples 0 --out build/sim-typ | tee build/sim-typ.log
 	@$(PYTHON) -m arlem.summary build/sim-typ.log build/sim-typ/spec/modulator/tt/post.log tt

@@ -603,7 +603,8 @@ def sequencer_section():
         "## Slot sequencer timing", "",
         "The slot sequencer (rtl/arlem_sequencer.sv) divides each 2.56 MHz period into four slots of the "
         "10.24 MHz slot clock, and each slot into two half-slots, h0 to h7. Rising edges of CLK_SLOT start the "
-        "even half-slots and falling edges the odd ones. Every output comes from a register. Slot 0 is found by "
+        "even half-slots and falling edges the odd ones. Every output comes from a register, or from two that "
+        "never change on the same edge. Slot 0 is found by "
         "sampling CLK_FS on the falling edges of CLK_SLOT, so CLK_FS only aligns the count and never clocks "
         "the comparator. BIT is taken by one flop, on the falling edge that starts h1. That flop drives DOUT "
         "and the polarity of every dump of the period, so the output is always the bit that the DAC used, "
@@ -666,8 +667,8 @@ def build(arlem_values, frontend_values, root=".", records_dir="doc/records", pl
         "",
         "An active-RC first integrator takes the differential input through 250 kOhm res_high_po resistors "
         "into a fully differential two-stage Miller OTA with 6 pF MIM capacitors. The feedback DAC is a "
-        "multi-rate switched-capacitor DAC. Each period's charge is dumped in four equal packets, one per slot "
-        "of a 10.24 MHz slot clock, through four floating 0.249 pF unit capacitors, so the OTA never takes "
+        "multi-rate switched-capacitor DAC. Each period's charge is dumped in four equal packets on a 10.24 MHz "
+        "slot clock, a slot or half a slot apart, through four floating 0.249 pF unit capacitors, so the OTA never takes "
         "more than a quarter of the charge at once and stays out of slew at microamp bias. A 25 kOhm resistor "
         "in each dump path sets the packet time constant. A source-degenerated gm-C stage forms the second "
         "integrator, and a StrongARM comparator with an SR latch decides once per period. A constant-gm cell "

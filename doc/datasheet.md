@@ -3,7 +3,7 @@
 
 ARLEM is a second-order, single-bit, continuous-time delta-sigma modulator on SKY130 for a microwatt sensor readout. It converts a 10 kHz band at a 2.56 MHz sample rate, an oversampling ratio of 128, and is specified for 72 dB SNDR from a 1.62 V to 1.98 V supply over -40 C to 85 C, untrimmed.
 
-An active-RC first integrator takes the differential input through 250 kOhm res_high_po resistors into a fully differential two-stage Miller OTA with 6 pF MIM capacitors. The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is dumped in four equal packets, one per slot of a 10.24 MHz slot clock, through four floating 0.249 pF unit capacitors, so the OTA never takes more than a quarter of the charge at once and stays out of slew at microamp bias. A 25 kOhm resistor in each dump path sets the packet time constant. A source-degenerated gm-C stage forms the second integrator, and a StrongARM comparator with an SR latch decides once per period. A constant-gm cell with start-up biases the OTA and the gm-C stage. The slot sequencer, the only logic, is SystemVerilog and drives the DAC switches and the comparator strobe.
+An active-RC first integrator takes the differential input through 250 kOhm res_high_po resistors into a fully differential two-stage Miller OTA with 6 pF MIM capacitors. The feedback DAC is a multi-rate switched-capacitor DAC. Each period's charge is dumped in four equal packets on a 10.24 MHz slot clock, a slot or half a slot apart, through four floating 0.249 pF unit capacitors, so the OTA never takes more than a quarter of the charge at once and stays out of slew at microamp bias. A 25 kOhm resistor in each dump path sets the packet time constant. A source-degenerated gm-C stage forms the second integrator, and a StrongARM comparator with an SR latch decides once per period. A constant-gm cell with start-up biases the OTA and the gm-C stage. The slot sequencer, the only logic, is SystemVerilog and drives the DAC switches and the comparator strobe.
 
 ## Pins
 
@@ -22,11 +22,11 @@ An active-RC first integrator takes the differential input through 250 kOhm res_
 | CHARGE[3:0] | input | unit k charges across the references while high |
 | DUMPP[3:0] | input | unit k dumps crossed into the virtual grounds while high, for BIT = 1 |
 | DUMPN[3:0] | input | unit k dumps straight into the virtual grounds while high, for BIT = 0 |
-| BIT | output | modulator output, latched by the comparator's SR latch |
+| BIT | output | comparator decision, held by its SR latch, to the sequencer's BIT |
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground |
 
-CHARGE, DUMPP and DUMPN are four-bit buses, one bit per unit capacitor. The clock receiver outputs CLK_FS_R and CLK_SLOT_R feed the slot sequencer, whose STROBE, CHARGE, DUMPP and DUMPN come back to the modulator.
+CHARGE, DUMPP and DUMPN are four-bit buses, one bit per unit capacitor. The clock receiver outputs CLK_FS_R and CLK_SLOT_R feed the slot sequencer, whose STROBE, CHARGE, DUMPP and DUMPN come back to the modulator. The modulator's output is the sequencer's DOUT (Slot sequencer timing, below), not BIT.
 
 ## Operating conditions
 
@@ -55,24 +55,26 @@ The values below come from the last sign-off run (build/signoff/arlem/spec/value
 | parameter | row | limit | tt | ss_cold | ff_hot | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
 | bitstream mean over 256 periods at +0.4 V differential DC against the corner's ideal, transistors, typical alone | modulator_mean_typical | at most 2 % FS | 0.596 |  |  | 70 % | met | extracted core |
-| bitstream mean over 256 periods at +0.4 V differential DC against the corner's ideal, transistors | modulator_mean | at most 2 % FS | 0.596 | 1.02 | 0.672 | 49 % | met | extracted core |
-| the same run with fixed-seed device mismatch, untrimmed | modulator_mean_mismatch | at most 2 % FS | 0.196 to 0.624 (5 samples) |  |  | 69 % | met | extracted core |
+| bitstream mean over 256 periods at +0.4 V differential DC against the corner's ideal, transistors | modulator_mean | at most 2 % FS | 0.596 | 0.24 | 0.672 | 66 % | met | extracted core |
+| the same run with fixed-seed device mismatch, untrimmed | modulator_mean_mismatch | at most 2 % FS | 0.157 to 0.587 (5 samples) |  |  | 71 % | met | extracted core |
 | average supply power over the modulator run, schematic, typical, 1.8 V | supply_power | at most 180 uW | 158.1 |  |  | 12 % | met | extracted core |
-| peak deviation of charge per period from a straight line over +/-0.6 V differential input, four slots, extracted | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.0121 | 0.00247 | 0.0612 | 39 % | met | extracted core |
+| peak deviation of charge per period from a straight line over +/-0.6 V differential input, four slots, extracted | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.0123 | 0.00248 | 0.0613 | 39 % | met | extracted core |
 | differential loop of the OTA in its integrator, with its real feedback network and load, extracted | ota_phase_margin | at least 55 deg | 96.0 | 96.0 | 89.1 | 62 % | met | extracted core |
 | common-mode feedback loop of the OTA | ota_cm_phase_margin | at least 45 deg | 74.4 | 71.5 | 71.3 | 58 % | met | extracted core |
 | common-mode feedback loop of the gm-C second integrator | gmc_cm_phase_margin | at least 45 deg | 117.6 | 116.8 | 117.6 | 159 % | met | schematic |
 | time after the supply ramp ends (100 us and 1 ms ramps) until the bias current is within 5% of a final value that is the designed one and the start-up branch has released | bias_startup | at most 10 us | 0 | 0 | 0 | 100 % | met | schematic |
 | input-referred, 10 Hz to 10 kHz, from .noise with the DAC held plus the DAC's kT/C term, an estimate | input_noise | at most 30 uV rms | 27.9 |  |  | 7 % | met | extracted core |
-| model SNDR at -6 dBFS in 10 kHz with that corner's fitted parameters, noise included | model_sndr | at least 72 dB | 79.9 | 78.9 | 78.3 | 9 % | met | model |
-| stretch target for the model SNDR | model_sndr_stretch | at least 78 dB | 79.9 | 78.9 | 78.3 | 0 % | stretch, met | model |
+| model SNDR at -6 dBFS in 10 kHz with that corner's fitted parameters, noise included | model_sndr | at least 72 dB | 80.2 | 79.6 | 78.4 | 9 % | met | model |
+| stretch target for the model SNDR | model_sndr_stretch | at least 78 dB | 80.2 | 79.6 | 78.4 | 1 % | stretch, met | model |
 | bitstream mean of the model against the transistors, same input and corner | model_agreement | at most 1.5 % FS | 0 | 0.781 | 0 | 48 % | met | model |
 | self-checking bench of the slot sequencer | sequencer_bench | at most 0 count | 0 |  |  |  | met | RTL in Icarus |
 | outputs still unknown after reset in Icarus | sequencer_reset | at most 0 count | 0 |  |  |  | met | RTL in Icarus |
-| worst setup slack of the routed sequencer at the slow and fast Liberty corners with a 5% derate | sequencer_setup_slack | at least 0 ns | 3.21 |  |  |  | met | routed sequencer |
-| worst hold slack of the routed sequencer at the slow and fast Liberty corners with a 5% derate | sequencer_hold_slack | at least 0 ns | 0.105 |  |  |  | met | routed sequencer |
+| worst setup slack of the routed sequencer at the slow and fast Liberty corners with a 5% derate | sequencer_setup_slack | at least 0 ns | 2.53 |  |  |  | met | routed sequencer |
+| worst hold slack of the routed sequencer at the slow and fast Liberty corners with a 5% derate | sequencer_hold_slack | at least 0 ns | 0.127 |  |  |  | met | routed sequencer |
 | violations left by the detailed router | sequencer_route | at most 0 count | 0 |  |  |  | met | routed sequencer |
+| periods of the 256 whose change of x1 from one slot-clock half-period after the strobe to the next, fitted to a constant and a step of one sign per DOUT, misses the fit by more than the step | dac_disagreements (project row) | at most 0 periods | 0 | 0 | 0 |  | met | extracted core |
 | time after a 1 us supply ramp ends until the bias current is within 5 % of the designed value and the start-up branch has released | bias_startup_fast (project row) | at most 10 us | 0.46 | 0.78 | 0.62 | 92 % | met | schematic |
+| flops of the routed sequencer at the end of a timing path from bit_in, at both Liberty corners | sequencer_bit_flops (project row) | at least 1 and at most 1 flops | 1.00 | 1.00 | 1.00 | 0 % | met | routed sequencer |
 | strobes of the staircase's levels of 1 mV and more, rising and falling, four each, and of five alternating 1 mV strobes, whose latched Q read 30 ns after the strobe disagrees with the sign of the input (Q high for INP > INN), a strobe not read counted as wrong | comparator_wrong_decisions (project row) | at most 0 strobes | 0 | 0 | 0 |  | met | schematic |
 | decision time at a 1 mV input from 10 kOhm and 2.5 pF, strobe 50 % to the latched Q's 50 %, the larger of a rising and a falling Q, Q loaded by the sequencer's input cell | comparator_delay (project row) | at most 30 ns | 2.49 | 4.81 | 1.63 | 84 % | met | schematic |
 
@@ -81,7 +83,7 @@ The drawn first integrator with its DAC has its own configuration (signoff/arlem
 | parameter | row | limit | tt | ss_cold | ff_hot | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
 | differential phase margin of the OTA in its integrator loop, on the extracted first integrator with its DAC | ota_phase_margin | at least 55 deg | 96.0 | 96.0 | 89.1 | 62 % | met, pending | extracted core |
-| peak deviation of charge per period from a straight line over +-0.6 V differential input, four slots, on the extracted first integrator with its DAC | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.0121 | 0.00247 | 0.0612 | 39 % | met, pending | extracted core |
+| peak deviation of charge per period from a straight line over +-0.6 V differential input, four slots, on the extracted first integrator with its DAC | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.0123 | 0.00248 | 0.0613 | 39 % | met, pending | extracted core |
 
 ## Typical curves
 
@@ -130,7 +132,20 @@ The loop crosses unity gain at 21.6 MHz with 96.0 deg of phase margin.
 
 ## Slot sequencer timing
 
-The slot sequencer (rtl/arlem_sequencer.sv) divides each 2.56 MHz period into four slots of the 10.24 MHz slot clock, and each slot into two half-slots, h0 to h7. Rising edges of CLK_SLOT start the even half-slots and falling edges the odd ones. Every output comes from a register. Slot 0 is found by sampling CLK_FS on the falling edges of CLK_SLOT, so CLK_FS only aligns the count and never clocks the comparator. The bit of a period is taken once, on the falling edge that starts h1, and every dump of that period uses it.
+The slot sequencer (rtl/arlem_sequencer.sv) divides each 2.56 MHz period into four slots of the 10.24 MHz slot clock, and each slot into two half-slots, h0 to h7. Rising edges of CLK_SLOT start the even half-slots and falling edges the odd ones. Every output comes from a register, or from two that never change on the same edge. Slot 0 is found by sampling CLK_FS on the falling edges of CLK_SLOT, so CLK_FS only aligns the count and never clocks the comparator. BIT is taken by one flop, on the falling edge that starts h1. That flop drives DOUT and the polarity of every dump of the period, so the output is always the bit that the DAC used, whatever BIT does near that edge. Unit 0 cannot dump on the edge that takes the bit, so it dumps from the rising edge that starts h2 to the falling edge that starts h5, where the packet of unit 2 starts, and charges from h6 to the end of h0. The other units dump from the falling edges that start h3, h5 and h7. Unit 0's windows each begin on a rising-edge flop and end on a falling-edge one. The flow checks that BIT reaches one flop (row sequencer_bit_flops).
+
+| pin | direction | reset value | function |
+|---|---|---|---|
+| CLK_SLOT | input |  | 10.24 MHz slot clock, from CLK_SLOT_R |
+| CLK_FS | input |  | 2.56 MHz frame clock, from CLK_FS_R, aligns the slot count |
+| BIT | input |  | comparator decision, valid at most 30 ns after STROBE rises |
+| RST_N | input |  | asynchronous reset, active low, released through two flops |
+| SINGLE | input |  | strap: every unit dumps in slot 0's packet when high, loaded during reset |
+| STROBE | output | 0 | comparator strobe, high in h0 to h3 |
+| DOUT | output | 0 | modulator output: the bit taken in h1, the one every dump of the period uses |
+| CHARGE[3:0] | output | 0 | unit k charges across the references while high |
+| DUMPP[3:0] | output | 0 | unit k dumps crossed into the virtual grounds while high, for DOUT = 1 |
+| DUMPN[3:0] | output | 0 | unit k dumps straight into the virtual grounds while high, for DOUT = 0 |
 
 | parameter | value |
 |---|---|
@@ -140,21 +155,21 @@ The slot sequencer (rtl/arlem_sequencer.sv) divides each 2.56 MHz period into fo
 | CLK_SLOT duty | 45 % to 55 % |
 | CLK_FS rising edge against the CLK_SLOT edge that starts h0 | -35 ns to +35 ns |
 | STROBE rising to BIT valid (comparator budget) | at most 30 ns |
-| charge window of a unit | 4 half-slots, 195.3 ns at 50 % duty |
-| dump window of a unit | 2 half-slots, 97.7 ns at 50 % duty |
+| charge window of unit 0, of units 1 to 3 | 3 half-slots, 4 half-slots (195.3 ns at 50 % duty) |
+| dump window of unit 0, of units 1 to 3 | 3 half-slots, 2 half-slots (97.7 ns at 50 % duty) |
 | gap between charge and dump, both ways | 1 half-slot |
-| DAC pulse of the bit decided in h0 | Ts/8 to 9Ts/8 after STROBE rises |
+| DAC pulse of the bit decided in h0 | Ts/4 to 9Ts/8 after STROBE rises |
 
-The states of the four units over one period follow. Unit 3 dumps in h7 and in h0 of the next period, across the next strobe, with the bit of its own period. In SINGLE mode every unit follows unit 0, so the whole charge is dumped at once in h1 and h2. SINGLE is sampled while RST_N is low and held until the next reset, so the clocks must run during reset.
+The states of the four units over one period follow. Unit 3 dumps in h7 and in h0 of the next period, across the next strobe, with the bit of its own period. In SINGLE mode every unit follows unit 0, so the whole charge is dumped at once in h2 to h4. SINGLE is sampled while RST_N is low and held until the next reset, so the clocks must run during reset.
 
 | half-slot | start (ns) | CLK_SLOT | STROBE | unit 0 | unit 1 | unit 2 | unit 3 | every unit, SINGLE |
 |---|---|---|---|---|---|---|---|---|
-| h0 | 0.0 | high | high | idle | charge | charge | dump | idle |
-| h1 | 48.8 | low | high | dump | charge | charge | idle | dump |
+| h0 | 0.0 | high | high | charge | charge | charge | dump | charge |
+| h1 | 48.8 | low | high | idle | charge | charge | idle | idle |
 | h2 | 97.7 | high | high | dump | idle | charge | charge | dump |
-| h3 | 146.5 | low | high | idle | dump | charge | charge | idle |
-| h4 | 195.3 | high | low | charge | dump | idle | charge | charge |
-| h5 | 244.1 | low | low | charge | idle | dump | charge | charge |
+| h3 | 146.5 | low | high | dump | dump | charge | charge | dump |
+| h4 | 195.3 | high | low | dump | dump | idle | charge | dump |
+| h5 | 244.1 | low | low | idle | idle | dump | charge | idle |
 | h6 | 293.0 | high | low | charge | charge | dump | idle | charge |
 | h7 | 341.8 | low | low | charge | charge | idle | dump | charge |
 
@@ -170,8 +185,10 @@ The items below stand in signoff/pending, each with its reason. A row of a confi
 
 | item | reason |
 |---|---|
-| transistor_sndr | no transistor sine run at tt of the circuit as it stands has finished: runs of 4096 periods after 256 of settling (make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5, run folder build/sine/tt-4096) were started three times; the third, at trtol 3, had used 4 CPU-hours without ending, beside runs of 8192 periods (make sine-typ, stopped after 2.1 hours to free cores for CI), a clean-clone CI run and the model benches, so a record costs more than a working session leaves beside CI until the transistor run is made cheaper; the model of the circuit as it stands reads, without noise, 83.9 dB on 9 cycles in 8192 periods at the deck's phase (power mean 83.3 dB over 16 phases, 81.4 to 84.4) and 84.8 dB on 5 cycles in 4096 periods, and 79.9 dB in model_sndr with the input noise; the last transistor figure, 79.8 dB with the thermal noise estimate (83.8 dB without), is of the schematic before the DAC's inverted unit, the drawn core, the comparator repair and the OTA's second stage at twice its current |
-| transistor_sndr_ss_cold | no transistor sine run at ss_cold of the circuit as it stands has finished, for the reason given under transistor_sndr (run folder build/sine/ss_cold-4096, 4 CPU-hours without ending at trtol 3); the review's run on the circuit before the comparator repair and the OTA's second stage at twice its current read 71.6 dB without noise and a third harmonic of -74.5 dBc; the model fitted on the circuit as it stands reads, without noise, 77.9 dB with HD3 -77.9 dBc on 5 cycles in 4096 periods at the deck's phase (power mean 80.3 dB over 16 phases, 77.3 to 84.5) and 81.1 dB with HD3 -84.3 dBc on 9 cycles in 8192 periods (power mean 81.6 dB, 77.5 to 84.1), and 78.9 dB in model_sndr with the input noise, so the 3 dB comparison and the 72 dB at ss_cold with noise wait for the transistor run |
+| transistor_sndr | no transistor sine record of the circuit as it stands (one flop of the sequencer takes BIT and drives DOUT and every dump, the slot-0 unit dumping for three half-slots from one slot after the strobe); the record is 5 cycles in 4096 periods after 256 of settling at reltol 3e-5 (make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5, run folder build/sine/tt-4096), about 3.3 to 3.6 CPU-hours by the comparator replay's cost runs, and is to be run with the other two on an otherwise idle machine and set beside model_sine within 3 dB; a run of the design review on the circuit before the sequencer change read 81.9 dB without noise and 78.9 dB with its noise |
+| transistor_sndr_ss_cold | no transistor sine record at ss_cold of the circuit as it stands, for the reason under transistor_sndr (run folder build/sine/ss_cold-4096); a run of the design review on the circuit before the sequencer change read 78.7 dB without noise and 77.2 dB with 33.2 uV |
+| transistor_sndr_ff_hot | no transistor sine record at ff_hot of the circuit as it stands; the design review's record of the circuit before the sequencer change read 34.6 dB from two bits that the DAC did not use, and 70.7 dB without noise with them set right, while the model now reads 80.8 dB at the deck's phase (79.2 dB mean over 16 phases, 75.8 to 86.0); the mechanism found at ff_hot (packet charge against the OTA's low output, design failure note on it) is in the model and does not account for the gap, and the proposed cmfb diode of w 0.8 is not drawn; a record at the default tolerance started on the present circuit printed 3.1 CPU-s a period over its first 100 periods on a shared machine and was stopped to free the cores for CI |
+| loop_tolerance_in_a_record | reltol 3e-5 for the sine deck was chosen by the comparator replay (make comparator-replay, design failure note on the comparator's output flipping after the sample); its acceptance inside a whole ff_hot record (every strobe with /y/ above 0.5 mV decided with the sign of y, dac_disagreements and bit_disagreements 0, no BIT edge later than 30 ns) waits for the ff_hot record |
 | arlem_frontend:spec:ota_phase_margin | met at every corner with arlem_frontend extracted (96.0, 96.0 and 89.1 deg at tt, ss_cold and ff_hot); the bench biases and loads the core with arlem_bias, arlem_gmc and arlem_comparator as in the modulator, and those are not drawn, so a configuration of kind analog cannot judge the row as extracted |
 | arlem_frontend:spec:injection_nonlinearity | met at every corner with arlem_frontend extracted (0.012, 0.0025 and 0.061 % at tt, ss_cold and ff_hot); the bench's arlem_bias, arlem_gmc and arlem_comparator are not drawn, so a configuration of kind analog cannot judge the row as extracted |
 | arlem_bias:spec:bias_startup | met on the schematic, 0 us after the 100 us and 1 ms ramps at tt, ss_cold and ff_hot (signoff run signoff/arlem_bias.toml, run folder build/signoff/arlem_bias); arlem_bias is not drawn yet, so a configuration of kind analog cannot judge the row as extracted |

@@ -109,3 +109,17 @@ The decks of runs A, B, C, E and F are short variants of the injection and modul
 | E | the frontend in open loop, one period of dumps from x1 = 0 at zero input, both bits, with the voltage across R1 integrated | build/work/gain/terms/run_fefinal2_CORNER |
 | F | operating point of a dump gate and of an inverted unit's gate at 0.7 V, and an Rs replica | build/work/gain/terms/run_ron_CORNER |
 | G | `signoff sim signoff/arlem.toml injection --corner CORNER --out build/work/gain/injection3_CORNER` | build/work/gain/injection3_CORNER |
+
+## DC sweep
+
+`make -j3 dc-sweep` runs the modulator at tt at five DC inputs. The table below is from the schematic with the first inverted-unit size (1.45 um) and the bottom-plate estimates, before the core was drawn (run folders build/work/gain/dc_sweep/VIN). It has not been repeated on the extracted core, where the inverted unit is 1.65 um and the gain error at +0.4 V is +0.28 % at tt.
+
+| input (V) | mean error (% FS) | corrected (% FS) | gain error (%) |
+|---|---|---|---|
+| -0.6 | 0.28 | 0.053 | +0.091 |
+| -0.3 | 0.53 | 0.022 | +0.076 |
+| 0 | 0.000 | 0.000 | |
+| +0.3 | 0.53 | 0.022 | +0.075 |
+| +0.6 | 0.28 | 0.053 | +0.089 |
+
+What is left of the plain mean error is the window term, the first integrator's change over 256 periods.
