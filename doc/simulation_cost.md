@@ -4,7 +4,7 @@ The figures below were measured on this machine with one thread per ngspice run.
 
 ## After the sequencer change
 
-A whole modulator run of 280 periods took 295 to 305 CPU-seconds at each corner at the default tolerance (`signoff sim signoff/arlem.toml modulator --corner CORNER --samples 0 --out build/work/lead/mod2_CORNER`, with up to four other simulations beside it), about 1.1 CPU-s a period, and the same at reltol 3e-5 2.75 to 2.95 CPU-s a period (design failure note on the comparator's output flipping after the sample). The figures of the earlier runs below, 19 to 30 minutes a run, were taken with eight simulations on the eight cores. A sine record at ff_hot at the default tolerance, started beside the helper runs, printed 3.1 CPU-s a period over its first 100 periods, against 1.18 for a short record at tt on a similar load (build/work/lead/sine_short), and was stopped.
+A whole modulator run of 280 periods took 295 to 305 CPU-seconds at each corner at the default tolerance (`signoff sim signoff/arlem.toml modulator --corner CORNER --samples 0 --out build/work/lead/mod2_CORNER`, with up to four other simulations beside it), about 1.1 CPU-s a period, and the same at reltol 3e-5 2.75 to 2.95 CPU-s a period (design failure note on the comparator's output flipping after the sample). The figures of the earlier runs below, 19 to 30 minutes a run, were taken with eight simulations on the eight cores. A sine record at ff_hot at the default tolerance, started beside other simulations, printed 3.1 CPU-s a period over its first 100 periods, against 1.18 for a short record at tt on a similar load (build/work/lead/sine_short), and was stopped.
 
 ## CI runs before the sequencer change
 

@@ -4,7 +4,7 @@ The transistor sine deck (benches/sine.sp) runs the whole modulator with a -6 dB
 
 ## Cause
 
-A record costs about 2 CPU-seconds a period on an idle core and 5.6 to 6.1 on a shared one, and the runs were started beside CI, helper runs and each other. The cost was only known once a run had been stopped.
+A record costs about 2 CPU-seconds a period on an idle core and 5.6 to 6.1 on a shared one, and the runs were started beside CI, other simulations and each other. The cost was only known once a run had been stopped.
 
 ## Fix
 
