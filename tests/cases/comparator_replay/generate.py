@@ -8,9 +8,11 @@ RECORD is the text written by benches/modulator.sp with these lines added after 
     set wr_vecnames
     wrdata loop_record.txt v(strobe) v(xa.x2p) v(xa.x2n)
 
-The committed files come from that run at ff_hot (run folder build/work/tolerance/mod_ff_hot). The
-bench's clocks and reset are those of the modulator bench, so its strobe n comes where the
-record's strobe n came.
+The committed files come from that run at ff_hot (run folder build/work/tolerance/mod_ff_hot), made
+while the slot-0 unit still dumped for two half-slots. Its packet starts at the same time now, and
+its window's end, 195 ns after the strobe, lies outside the 150 ns after the strobe that a case
+replays. The bench's clocks and reset are those of the modulator bench, so its strobe n comes where
+the record's strobe n came.
 """
 import argparse
 import sys

@@ -19,7 +19,7 @@ The loop decks (benches/modulator.sp and benches/sine.sp) run at the default tol
 
 ## Replay
 
-benches/comparator_replay.sp drives the comparator through 10 kOhm and 2.5 pF per side, as benches/comparator.sp does, and strobes it from the sequencer in d_cosim with its bridges, the modulator bench's clocks and reset, and the clock receivers of the core. Q carries the loop's 10 fF wire and the sequencer's input bridge. The solver settings are those of the loop decks, and the tolerance is set by `--at reltol_loop=R`. Each period replays one case of tests/cases/comparator_replay, made by generate.py there from a modulator run at ff_hot (benches/modulator.sp with v(strobe), v(xa.x2p) and v(xa.x2n) written by wrdata, run folder build/work/tolerance/mod_ff_hot). The 210 cases are:
+benches/comparator_replay.sp drives the comparator through 10 kOhm and 2.5 pF per side, as benches/comparator.sp does, and strobes it from the sequencer in d_cosim with its bridges, the modulator bench's clocks and reset, and the clock receivers of the core. Q carries the loop's 10 fF wire and the sequencer's input bridge. The solver settings are those of the loop decks, and the tolerance is set by `--at reltol_loop=R`. Each period replays one case of tests/cases/comparator_replay, made by generate.py there from a modulator run at ff_hot (benches/modulator.sp with v(strobe), v(xa.x2p) and v(xa.x2n) written by wrdata, run folder build/work/tolerance/mod_ff_hot), made while the slot-0 unit still dumped for two half-slots, whose window end lies outside the replayed 150 ns. The 210 cases are:
 
 | cases | y |
 |---|---|
