@@ -361,7 +361,10 @@ case, and says where the design stands on it.
      - The records and the closing CI do not fit one session if the tolerance costs much more.
      - serious
      - Each record prints its CPU time after 100 periods and is projected against SINE_LIMIT_MIN.
-       reltol 3e-5 costs 2.4 times the default, 3.3 to 3.6 CPU-hours a record.
+       reltol 3e-5 costs 2.4 times the default in the modulator deck. The sine deck at ff_hot
+       printed 7.75 CPU-s a period over its first 100 periods on an idle machine (3.2 at the
+       default, whatever its clock source and time step), 562 CPU-minutes projected, and the
+       watch stopped it against the 300-minute limit.
      - The replay's cost runs; the sine deck's early CPU line.
    * - Y5
      - The tight tolerance in every loop deck would add to a CI already over its budget.

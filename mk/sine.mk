@@ -1,6 +1,6 @@
-# -6 dBFS sine on the whole modulator, outside CI. At reltol 3e-5 a period takes 2.8 to 3 CPU-seconds on
-# the extracted frontend, so a record of 4096 periods after 256 of settling (SINE_PERIODS=4096
-# SINE_CYCLES=5) takes about 3.3 to 3.6 CPU-hours and one of 8192 periods twice as long. The run prints its CPU time after 100 periods, and it is stopped
+# -6 dBFS sine on the whole modulator, outside CI, 5 cycles in 4096 periods after 256 of settling with
+# SINE_PERIODS=4096 SINE_CYCLES=5. At reltol 3e-5 the first 100 periods at ff_hot took 7.75 CPU-seconds
+# each on an idle machine, more than twice what the modulator deck takes a period. The run prints its CPU time after 100 periods, and it is stopped
 # there when the whole record would take more than SINE_LIMIT_MIN CPU-minutes.
 SIGNOFF      ?= signoff
 CONFIG       ?= signoff/arlem.toml

@@ -95,7 +95,7 @@ The clean-clone run above took 37.0 minutes and 156 CPU-minutes on 8 cores (spec
 | model_agreement, fit and modulator | 11.1 min (agree2_ss_cold) |
 | flow, both Liberty corners, once | 1.8 min (flow) |
 | make input-hd3 | 5 to 7 min (build/input-hd3/CORNER) |
-| sine record of 4352 periods at reltol 3e-5 | 2.8 to 3.0 CPU-s a period, 3.3 to 3.6 CPU-hours (comparator replay's cost runs) |
+| sine record of 4352 periods at reltol 3e-5 | at ff_hot 7.75 CPU-s a period over the first 100 periods on an idle machine, 562 CPU-minutes projected, which the bench's 300 refuse (build/work/lead/sine_budget) |
 
 ## Layout
 

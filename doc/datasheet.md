@@ -185,7 +185,7 @@ The items below stand in signoff/pending, each with its reason. A row of a confi
 
 | item | reason |
 |---|---|
-| transistor_sndr | no transistor sine record of the circuit as it stands (one flop of the sequencer takes BIT and drives DOUT and every dump, the slot-0 unit dumping for three half-slots from one slot after the strobe); the record is 5 cycles in 4096 periods after 256 of settling at reltol 3e-5 (make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5, run folder build/sine/tt-4096), about 3.3 to 3.6 CPU-hours by the comparator replay's cost runs, and is to be run with the other two on an otherwise idle machine and set beside model_sine within 3 dB; a run of the design review on the circuit before the sequencer change read 81.9 dB without noise and 78.9 dB with its noise |
+| transistor_sndr | no transistor sine record of the circuit as it stands (one flop of the sequencer takes BIT and drives DOUT and every dump, the slot-0 unit dumping for three half-slots from one slot after the strobe); the record is 5 cycles in 4096 periods after 256 of settling at reltol 3e-5 (make sine-corner SINE_CORNER=tt SINE_PERIODS=4096 SINE_CYCLES=5, run folder build/sine/tt-4096), projected at 562 CPU-minutes at ff_hot from the 7.75 CPU-s a period of its first 100 periods on an idle machine (build/work/lead/sine_budget), more than the bench's 300-minute limit and a working session, so the transistor run must first be made cheaper; it is then to be run with the other two on an otherwise idle machine and set beside model_sine within 3 dB; a run of the design review on the circuit before the sequencer change read 81.9 dB without noise and 78.9 dB with its noise |
 | transistor_sndr_ss_cold | no transistor sine record at ss_cold of the circuit as it stands, for the reason under transistor_sndr (run folder build/sine/ss_cold-4096); a run of the design review on the circuit before the sequencer change read 78.7 dB without noise and 77.2 dB with 33.2 uV |
 | transistor_sndr_ff_hot | no transistor sine record at ff_hot of the circuit as it stands; the design review's record of the circuit before the sequencer change read 34.6 dB from two bits that the DAC did not use, and 70.7 dB without noise with them set right, while the model now reads 80.8 dB at the deck's phase (79.2 dB mean over 16 phases, 75.8 to 86.0); the mechanism found at ff_hot (packet charge against the OTA's low output, design failure note on it) is in the model and does not account for the gap, and the proposed cmfb diode of w 0.8 is not drawn; a record at the default tolerance started on the present circuit printed 3.1 CPU-s a period over its first 100 periods on a shared machine and was stopped to free the cores for CI |
 | loop_tolerance_in_a_record | reltol 3e-5 for the sine deck was chosen by the comparator replay (make comparator-replay, design failure note on the comparator's output flipping after the sample); its acceptance inside a whole ff_hot record (every strobe with /y/ above 0.5 mV decided with the sign of y, dac_disagreements and bit_disagreements 0, no BIT edge later than 30 ns) waits for the ff_hot record |

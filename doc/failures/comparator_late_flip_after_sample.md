@@ -75,4 +75,4 @@ The modulator bench was also run whole at each corner, at the default tolerance 
 
 The plain mean moves by two bits (0.56 % FS) at ff_hot, more than 0.1 % FS, and not at all at tt and ss_cold. The corrected mean, which takes out the first integrator's change over the window, moves by at most 0.017 % FS and the gain error by at most 0.034 points. Both runs at every corner have DOUT agreeing with the DAC's charge and with BIT in every period, and BIT's last edge at most 5.5 ns after the strobe.
 
-A sine record of 4352 periods (5 cycles in 4096 after 256 of settling) therefore costs about 3.3 to 3.6 CPU-hours at reltol 3e-5, against 1.4 to 1.5 at the default, on a machine loaded as this one was.
+By the modulator deck's cost a sine record of 4352 periods (5 cycles in 4096 after 256 of settling) would take about 3.3 to 3.6 CPU-hours at reltol 3e-5. The sine deck itself costs more at ff_hot. Its first 100 periods took 7.75 CPU-s each at 3e-5 and 3.2 at the default on an idle machine (`make sine-corner SINE_CORNER=ff_hot SINE_PERIODS=4096 SINE_CYCLES=5 SINE_LIMIT_MIN=1 SINE_DIR=build/work/lead/sine_budget`, stopped by its budget watch), so a record at 3e-5 is projected at 562 CPU-minutes. Why the sine deck costs more than the modulator deck at ff_hot is not known. A behavioural or pulse source for CLK_FS and a time step of 1 ns in place of one period gave the same 3.2 CPU-s at the default (run folders build/work/lead/sinevar/run_a, run_b and run_c), and whether the first periods, with a small input after the reset, stand for the whole record is not known.
