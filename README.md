@@ -57,7 +57,6 @@ The counts of DOUT against BIT and the latest BIT edge come from the modulator b
 
 No transistor sine record of the circuit as it stands has been made. The record is 5 cycles in 4096 periods after 256 of settling at reltol 3e-5 (`make sine-corner SINE_CORNER=C SINE_PERIODS=4096 SINE_CYCLES=5`), and it is judged against 72 dB with the corner's thermal noise estimate added and against model_sine's figure at the deck's phase and its 16-phase mean and range, within 3 dB. Each record checks DOUT against the DAC's charge and BIT in every period, from the waveforms it writes. The model reads 80.6, 80.0 and 80.8 dB at tt, ss_cold and ff_hot on that record without noise (signoff sim signoff/arlem.toml model_sine with -D sine_periods=4096 -D sine_cycles=5, run folders build/work/ffhot/model_sine_CORNER_final). The design review's records of the circuit before the sequencer change, and the open gap at ff_hot, are in signoff/pending and the design failure notes.
 
-
 ## Use
 
     make sim-typ        # the modulator at tt, about 5 CPU-minutes, one summary line
