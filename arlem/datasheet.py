@@ -24,6 +24,9 @@ EXTRACTED = ("extracted arlem_frontend (capacitance only), with arlem_bias, arle
 COMMAND_SOURCES = {"sequencer": "RTL in Icarus", "flow": "routed sequencer"}
 PERIOD_NS = 390.625
 
+# the state at which the injection bench (benches/injection.sp) reads the charge of a period
+INJECTION_STATE = "one period of dumps with a fixed bit from x1 = 0"
+
 RECORD_COLUMNS = {
     "model_spectrum": {"freq_hz": float, "dbfs": float},
     "model_sndr_vs_level": {"level_dbfs": float, "sndr_db": float},
@@ -293,6 +296,13 @@ def spec_table(root, config, values, pending):
     return lines
 
 
+def state_note(config):
+    """The sentence under a specification table that says at what state its injection row is read."""
+    if "injection_nonlinearity" not in config.specs:
+        return []
+    return ["", f"The injection_nonlinearity row is read from {INJECTION_STATE}, input at its dc value."]
+
+
 def unmet_rows(config, values, pending):
     """Rows that miss their limit and are not in the pending list."""
     unmet = []
@@ -516,7 +526,9 @@ def curves_section(root, records_dir, plots_dir, out_dir, pending, limit):
         elif figure.columns == "injection":
             worst = [100 * max(peak_deviation(data["vin_v"], data[f"{mode}_bit{bit}"]) for bit in (0, 1))
                      for mode in ("four", "one")]
-            lines += ["Charge is given as a share of the full DAC charge of its mode, and includes the input's "
+            lines += [f"Each point is {INJECTION_STATE}. The charge also depends on x1, most "
+                      "at ff_hot (design failure note on packet charge against the OTA's low output).", "",
+                      "Charge is given as a share of the full DAC charge of its mode, and includes the input's "
                       f"own charge over the window. The peak deviation from a straight line is {worst[0]:.3f} % "
                       f"with four slots and {worst[1]:.3f} % with one.", ""]
         elif figure.columns == "ota_loop":
@@ -704,9 +716,11 @@ def build(arlem_values, frontend_values, root=".", records_dir="doc/records", pl
             f"core means that the bench ran the {EXTRACTED}. A row marked pending stands in signoff/pending "
             "with the reason given under Not yet met.", ""]
     out += spec_table(root, modulator, modulator_values, pending)
+    out += state_note(modulator)
     out += ["", "The drawn first integrator with its DAC has its own configuration (signoff/arlem_frontend.toml, "
             "kind analog), which also runs DRC and LVS.", ""]
     out += spec_table(root, frontend, frontend_values_rows, pending)
+    out += state_note(frontend)
 
     out += ["", "## Typical curves", ""]
     out += curves_section(root, root / records_dir, root / plots_dir, root / out_dir, pending, limit)

@@ -9,8 +9,9 @@ again by reading. That added the cases T1 to T10, and the model's fit added M1. 
 landed model, flow and datasheet, with runs outside CI, added U1 to U5, and a reading of the plan
 for the next steps added V1 to V5. A review of the landed comparator and worst-corner step, with
 transistor sine records at all three corners, added W1 to W7, and a reading of the plan for the step
-after it added Y1 to Y5. The column "covered by" names the bench, row or run that now shows each
-case, and says where the design stands on it.
+after it added Y1 to Y5. A check of what the injection row's figures assume of x1 added Z1. The
+column "covered by" names the bench, row or run that now shows each case, and says where the design
+stands on it.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +375,8 @@ case, and says where the design stands on it.
        it judges no tolerance (V3), so the modulator deck keeps the default and CI gains no
        CPU-minutes from it.
      - The replay note's whole runs at the three corners.
+   * - Z1
+     - The injection figures named no x1 state; at ff_hot packet charge depends on x1.
+     - minor
+     - Each states one period of dumps with a fixed bit from x1 = 0, input at its dc value.
+     - Datasheet tables and curve, README Results.

@@ -7,7 +7,7 @@ import pytest
 
 from arlem.datasheet import (RECORD_COLUMNS, DatasheetError, crossing_text, curves_section, loop_crossing, main,
                              margin, png_text, read_configuration, read_pending, read_record, read_values,
-                             settled_down_to, spec_table, unit_state)
+                             settled_down_to, spec_table, state_note, unit_state)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 
@@ -134,3 +134,12 @@ def test_record_takes_free_text_and_further_columns_but_needs_its_own():
     assert data["sndr_db"] == [40.1, 80.2] and data["spread_db"] == [0.5, 0.4]
     with pytest.raises(DatasheetError, match="expected freq_hz,dbfs"):
         read_record(CASES / "model_sndr_vs_level_tt.csv", RECORD_COLUMNS["model_spectrum"])
+
+
+def test_injection_row_names_the_state_it_is_read_at():
+    root = Path(__file__).parent.parent
+    for name in ("signoff/arlem.toml", "signoff/arlem_frontend.toml"):
+        note = state_note(read_configuration(root, name))
+        assert note == ["", "The injection_nonlinearity row is read from one period of dumps with a fixed bit "
+                            "from x1 = 0, input at its dc value."]
+    assert state_note(read_configuration(CASES, "config.toml")) == []

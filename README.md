@@ -22,7 +22,7 @@ Every loop deck reads DOUT and checks it each period against the charge that the
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` with an empty HOME, on commit 3cf1cb1 (run folders build/signoff/arlem, build/signoff/arlem_frontend, build/signoff/arlem_bias and build/signoff/arlem_gmc). Commits after it change documents, comments and the datasheet's wording only. The first integrator with its DAC (arlem_frontend) is simulated from its extracted layout (capacitance only), and the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. The model rows come from the real-number model, fitted at each corner from block runs of that core. The margin is the worst corner's distance to the limit as a share of the limit.
+The figures below come from one clean-clone run of `.ci/run` with an empty HOME, on commit 3cf1cb1 (run folders build/signoff/arlem, build/signoff/arlem_frontend, build/signoff/arlem_bias and build/signoff/arlem_gmc). Commits after it change only documents, comments, the datasheet's wording and its test. The first integrator with its DAC (arlem_frontend) is simulated from its extracted layout (capacitance only), and the bias, gm-C stage and comparator from their schematics, which carry junction areas and estimated wire loads. The model rows come from the real-number model, fitted at each corner from block runs of that core. The margin is the worst corner's distance to the limit as a share of the limit.
 
 | row | limit | tt | ss_cold | ff_hot | margin | source |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from one clean-clone run of `.ci/run` with an empty HOME,
 | modulator_mean_mismatch, five fixed-seed samples at tt | at most 2 % FS | 0.16 to 0.59 | | | 71 % | extracted core |
 | gain error from the corrected mean (no row) | | +0.82 % | +1.04 % | +0.57 % | | extracted core |
 | supply_power, judged at tt | at most 180 uW | 158.1 | (72.0) | (261.5) | 12 % | extracted core |
-| injection_nonlinearity, four slots | at most 0.1 % | 0.012 | 0.0025 | 0.061 | 39 % | extracted core |
+| injection_nonlinearity, four slots, one period of dumps with a fixed bit from x1 = 0, input at its dc value | at most 0.1 % | 0.012 | 0.0025 | 0.061 | 39 % | extracted core |
 | ota_phase_margin | at least 55 deg | 96.0 | 96.0 | 89.1 | 62 % | extracted core |
 | ota_cm_phase_margin | at least 45 deg | 74.4 | 71.5 | 71.3 | 58 % | extracted core |
 | gmc_cm_phase_margin | at least 45 deg | 117.6 | 116.8 | 117.6 | 159 % | schematic |

@@ -78,12 +78,16 @@ The values below come from the last sign-off run (build/signoff/arlem/spec/value
 | strobes of the staircase's levels of 1 mV and more, rising and falling, four each, and of five alternating 1 mV strobes, whose latched Q read 30 ns after the strobe disagrees with the sign of the input (Q high for INP > INN), a strobe not read counted as wrong | comparator_wrong_decisions (project row) | at most 0 strobes | 0 | 0 | 0 |  | met | schematic |
 | decision time at a 1 mV input from 10 kOhm and 2.5 pF, strobe 50 % to the latched Q's 50 %, the larger of a rising and a falling Q, Q loaded by the sequencer's input cell | comparator_delay (project row) | at most 30 ns | 2.49 | 4.81 | 1.63 | 84 % | met | schematic |
 
+The injection_nonlinearity row is read from one period of dumps with a fixed bit from x1 = 0, input at its dc value.
+
 The drawn first integrator with its DAC has its own configuration (signoff/arlem_frontend.toml, kind analog), which also runs DRC and LVS.
 
 | parameter | row | limit | tt | ss_cold | ff_hot | margin | status | source |
 |---|---|---|---|---|---|---|---|---|
 | differential phase margin of the OTA in its integrator loop, on the extracted first integrator with its DAC | ota_phase_margin | at least 55 deg | 96.0 | 96.0 | 89.1 | 62 % | met, pending | extracted core |
 | peak deviation of charge per period from a straight line over +-0.6 V differential input, four slots, on the extracted first integrator with its DAC | injection_nonlinearity | at most 0.1 % of full DAC charge | 0.0123 | 0.00248 | 0.0613 | 39 % | met, pending | extracted core |
+
+The injection_nonlinearity row is read from one period of dumps with a fixed bit from x1 = 0, input at its dc value.
 
 ## Typical curves
 
@@ -106,6 +110,8 @@ At -6 dBFS the model gives 78.4 dB at ff_hot, 79.2 dB at ss_cold, 80.5 dB at tt.
 ![Charge per period against input, four slots and one, tt](plots/injection_tt.png)
 
 Extracted layout. `make records-injection` on 2026-12-23, run folder build/work/datasheet/injection/tt-118/spec/injection/tt_lset_118.0. Source: extracted arlem_frontend (capacitance only), with arlem_bias, arlem_gmc and arlem_comparator from their schematics, bias from the schematic copy of arlem_bias with its reference resistor swept (mk/datasheet.mk), tt.
+
+Each point is one period of dumps with a fixed bit from x1 = 0. The charge also depends on x1, most at ff_hot (design failure note on packet charge against the OTA's low output).
 
 Charge is given as a share of the full DAC charge of its mode, and includes the input's own charge over the window. The peak deviation from a straight line is 0.012 % with four slots and 0.012 % with one.
 
